@@ -3,13 +3,21 @@
 PYTHON ?= python3
 CONFIG := signoff/meinpathfilter.toml
 
-.PHONY: all build test main signoff sweep clean
+.PHONY: all deps build test main signoff sweep datasheet clean
 
 all: build
 
 include mk/seq.mk
 
-build: seq
+# Install the Python packages that the scripts import
+deps: build/.deps
+
+build/.deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
+	@mkdir -p build
+	touch $@
+
+build: deps seq
 
 # Run the unit tests
 test: build
@@ -29,6 +37,13 @@ signoff: build
 # Sweep coil, node and baseband capacitors on transistors
 sweep: build
 	$(PYTHON) scripts/sweep.py --out build/sweep --table doc/sweep.csv
+
+# Datasheet table and plots from the last sign-off run
+datasheet: deps
+	$(PYTHON) scripts/datasheet.py build/signoff/meinpathfilter/spec/values.csv \
+		--run "signoff run signoff/meinpathfilter.toml (schematic), as .ci/run makes it"
+	$(PYTHON) scripts/plot_datasheet.py --clkgen build/signoff/meinpathfilter/spec/clkgen/tt \
+		--filter build/signoff/meinpathfilter/spec/f320/tt --out doc/plots
 
 clean:
 	rm -rf build

@@ -60,7 +60,9 @@ while index < 8
   alterparam offset = $&shift
   reset
   echo clkgen: run at offset $&shift s
-  tran 2p 40n 0 2p
+  tran 4p 36n 0 4p
+  let tran_points = length(time)
+  echo tran_points_$&index = $&tran_points
   let run = v(run)
   let g1 = v(g1)
   let g2 = v(g2)
@@ -75,9 +77,9 @@ while index < 8
   * time running, power over the last eight output periods, current before run
   if index = 0
     meas tran running_at when v(running)=0.9 rise=1
-    meas tran supply avg v(vddc) from=15n to=40n
-    meas tran clock_current avg i(vddc) from=15n to=40n
-    meas tran driver_current avg i(vddd) from=15n to=40n
+    meas tran supply avg v(vddc) from=11n to=36n
+    meas tran clock_current avg i(vddc) from=11n to=36n
+    meas tran driver_current avg i(vddd) from=11n to=36n
     meas tran runlow_current avg i(vddc) from=1.5n to=3.5n
     let running_ns = (running_at - 4e-9) * 1e9
     let clkgen_power_mw = -clock_current * supply * 1e3
@@ -101,6 +103,8 @@ alterparam clock_high = 1
 reset
 echo clkgen: run while CLK4X is stopped
 tran 2p 21.04u 0 1n
+let tran_points = length(time)
+echo tran_points_late = $&tran_points
 let run = v(run)
 let g1 = v(g1)
 let g2 = v(g2)

@@ -4,8 +4,11 @@
 .param fc=100e6 offset=50e6 tone_lo=1 tone_hi=1 t_en=20n
 
 .control
+set num_threads=1
 save v(vemf) v(rf_out) v(vdd) i(vdd)
 tran 10p 400n 0 50p
+let tran_points = length(time)
+echo tran_points = $&tran_points
 set wr_singlescale
 set wr_vecnames
 let vemf = v(vemf)

@@ -3,7 +3,7 @@
 .include ../ip/meinpathfilter.spice
 
 * defaults, set again by each bench after this file
-.param fc=180e6 offset=50e6 tone_lo=1 tone_hi=1
+.param fc=180e6 offset=50e6 tone_lo=1 tone_mid=1 tone_hi=1
 .param t_en=20n t_off=1 c4_pulses=0 c40_pulses=0 c4_stop_high=0
 
 * supply and control
@@ -21,7 +21,7 @@ RC40 c40src clk40 50
 * tones from a 50 ohm source, 63.2 mV of EMF for -20 dBm available
 .param a_tone=63.25m
 VT1 e1 0 dc 0 sin(0 {a_tone*tone_lo} {fc-offset} 0 0 0)
-VT2 e2 e1 dc 0 sin(0 {a_tone} {fc} 0 0 60)
+VT2 e2 e1 dc 0 sin(0 {a_tone*tone_mid} {fc} 0 0 60)
 VT3 vemf e2 dc 0 sin(0 {a_tone*tone_hi} {fc+offset} 0 0 140)
 RS vemf rf_in 50
 

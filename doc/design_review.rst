@@ -25,9 +25,13 @@ First review
        rejection rows at 15 to 17 dB, because the bank's reactance above fc
        partly resonates with the coil.
      - The coil and the baseband capacitance were swept on transistors with
-       ``make sweep`` (``doc/sweep.csv``) at tt, ss_hot and ff_hot, and the
-       first-cut values come from that table. The shunt node capacitor was
-       dropped (see R11).
+       ``make sweep`` (``doc/sweep.csv``, made before the drivers' last
+       stage became a high-threshold device) at tt, ss_hot and ff_hot. The
+       first cut takes 25 nH and 251 pF, the point with the most rejection
+       at 100 MHz whose loss at 320 MHz stays below 4 dB at ff_hot. The
+       lower rejection row at 100 MHz still misses at ss_hot and is listed
+       in ``signoff/pending``. The shunt node capacitor was dropped (see
+       R11).
      - f100 and f320 at every corner, ``make sweep``
    * - R2
      - serious
@@ -35,20 +39,25 @@ First review
        dead time costs rejection.
      - The gap is judged at 0.75 V at the switch gates and must lie between
        0 and 25 ps.
-     - clkgen (gap_min_ps, gap_max_ps); the 20-sample mismatch row is not
-       built yet and is listed in ``signoff/pending``
+     - clkgen (rows gate_gap_min and gate_gap_max). The gap holds at tt but
+       not at ff_hot and the slow corners, and the 20-sample mismatch row is
+       not built yet. Both are listed in ``signoff/pending``.
    * - R3
      - serious
      - The planned driver could not meet edges, leakage and power together.
-     - Gate fall at most 80 ps and rise at most 150 ps at ss, with a standard
-       threshold last stage.
-     - clkgen (rise_ps, fall_ps), f320 power_mw, pd
+     - Gate fall at most 80 ps and rise at most 150 ps at ss. The pd bench
+       showed the standard-threshold last stage leaking 15 µA at ff_hot, so
+       the last-stage pfet is a 64 µm high-threshold device.
+     - clkgen (rows gate_rise and gate_fall, and drv_power_mw, which holds
+       the switch-gate charge as well as the drivers' own and is judged
+       against the 3.8 mW of both budgets), f320 power_mw, pd
    * - R4
      - serious
      - A late Q-bar from a TSPC flop makes unequal phase widths, with overlap
        on two transitions.
-     - The four phases are decoded from matched true and complement outputs,
-       and the bench prints every width and gap.
+     - The divider is a ring of four inverting flops, so each of the four
+       decoded outputs comes from its own flop with the same load, and the
+       bench prints every width and gap.
      - clkgen (width1_ps to width4_ps, width_spread_ps)
    * - R5
      - serious
@@ -56,8 +65,9 @@ First review
        decoder or draw tens of microamperes.
      - Every dynamic node is forced to a rail while the raw ``run`` is low,
        and the decoders are gated by the raw and the retimed ``run``.
-     - pd (idd_ua and node_rail_mv, the worst clkgen node), with CLK4X
-       stopped high and stopped low
+     - pd (rows pd_current and pd_nodes, the worst clkgen node), with CLK4X
+       stopped high and stopped low, and leak (row pd_leak_budget, unmet
+       and listed in ``signoff/pending``)
    * - R6
      - serious
      - A host that stops CLK40 right after EN falls leaves the macro running.
@@ -113,7 +123,7 @@ Second review
        ``dcblk``.
      - f320, and the Cnode columns of ``make sweep``
    * - R12
-     - minor
+     - serious
      - Wire resistance between the RF nodes, the switches and the baseband
        capacitors was left out.
      - The top level carries kit metal resistors for each route, sized from
@@ -124,7 +134,10 @@ Second review
      - A dynamic flop that retimes ``run`` or holds ``running`` loses its
        state when CLK4X stops, and a divider that only leaves reset on a
        retimed edge can start in a wrong phase.
-     - The retiming and ``running`` flops are static regenerative flops, and
-       the divider is held in a static reset until the retimed ``run`` rises.
+     - ``run`` is retimed by two static flops built from set-only latches with
+       keepers, and ``running`` is a static latch. The divider's clock and
+       outputs are held in a static reset until the second flop is set, and
+       phase 4, which the reset state decodes, has its own gate that opens
+       only after the ring has stepped twice.
      - clkgen (first_phase with ``run`` at eight offsets across a CLK4X
        period and with CLK4X starting 20 us late), pd

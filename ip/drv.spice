@@ -1,11 +1,11 @@
 * Switch-gate driver
 
 .subckt drv IN OUT VDD VSS
-* first stage, a quarter of the last
+* first stage, about a seventh of the last
 XP1 drive_n IN VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ strong pull-up on drive_n gives the early gate fall
 XN1 drive_n IN VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak pull-down on drive_n gives the late gate rise
 
 * last stage on the 200 um switch gate
-XP2 OUT drive_n VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=48 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ gate rise within 150 ps at ss, kept slower than the fall
+XP2 OUT drive_n VDD VDD sky130_fd_pr__pfet_01v8_hvt l=0.15 w=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ high threshold keeps power-down leakage low, widened for a gate rise within 150 ps at ss
 XN2 OUT drive_n VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=36 nf=8 ad=5.22 as=6.525 pd=38.32 ps=47.9 $ gate fall within 80 ps at ss
 .ends drv

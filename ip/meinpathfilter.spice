@@ -1,7 +1,8 @@
 * meinpathfilter top level
 
-* Design values. The sweep target overrides these from the command line.
-.param lcoil=20n cbb_units=121
+* Design values, from the coil and capacitor sweep: 25 nH, and 138 MIM units
+* (251 pF) for each baseband capacitor. The sweep target overrides them.
+.param lcoil=25n cbb_units=138
 
 .subckt meinpathfilter RF_IN RF_OUT CLK4X CLK40 EN RST_N READY VDD VSS fc=180e6
 

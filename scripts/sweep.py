@@ -34,6 +34,7 @@ def main():
     parser.add_argument("--cbb-units", default="110,138", help="MIM units of 1.818 pF per baseband capacitor")
     parser.add_argument("--cnode-side", default="0,50", help="node MIM side in um, 0 for none")
     parser.add_argument("-j", dest="cores", default="8")
+    parser.add_argument("--reuse", action="store_true", help="take a node side's finished runs from OUT instead of running them again")
     args = parser.parse_args()
 
     out = Path(args.out)
@@ -49,10 +50,13 @@ def main():
         command = ["signoff", "sim", config, "f100", "f320", "--corner", args.corners,
                    "--at", f"lcoil={args.lcoil}", "--at", f"cbb_units={args.cbb_units}",
                    "--out", str(folder / "runs"), "-j", args.cores]
-        print("running", " ".join(command), flush=True)
-        done = subprocess.run(command, capture_output=True, text=True)
-        (folder / "sim.log").write_text(done.stdout + done.stderr)
         values = folder / "runs" / "spec" / "values.csv"
+        if args.reuse and values.exists():
+            print(f"reusing {values}", flush=True)
+        else:
+            print("running", " ".join(command), flush=True)
+            done = subprocess.run(command, capture_output=True, text=True)
+            (folder / "sim.log").write_text(done.stdout + done.stderr)
         if not values.exists():
             sys.exit(f"sweep: no results for node side {side}; see {folder / 'sim.log'}")
 
@@ -64,7 +68,7 @@ def main():
                 rows.append({
                     "cnode_pf": f"{cnode_pf:.2f}",
                     "lcoil_nh": given["lcoil"].rstrip("n"),
-                    "cbb_pf": f"{int(given['cbb_units']) * CBB_UNIT_PF:.0f}",
+                    "cbb_pf": f"{float(given['cbb_units']) * CBB_UNIT_PF:.0f}",
                     "corner": corner,
                     "row": record["row"],
                     "value": record["value"],
@@ -75,7 +79,7 @@ def main():
         for corner in args.corners.split(","):
             for lcoil in args.lcoil.split(","):
                 for units in args.cbb_units.split(","):
-                    cbb = f"{int(units) * CBB_UNIT_PF:.0f}"
+                    cbb = f"{float(units) * CBB_UNIT_PF:.0f}"
                     for row in ROWS:
                         if (corner, lcoil.rstrip("n"), cbb, row) not in seen:
                             rows.append({"cnode_pf": f"{cnode_pf:.2f}", "lcoil_nh": lcoil.rstrip("n"), "cbb_pf": cbb,

@@ -1,0 +1,43 @@
+* Power-down leakage by block
+
+* Each block sits on its own supply at its power-down operating point: driver
+* inputs low, run low with CLK4X low, the sequencer held in reset with both
+* clocks low. The whole-macro figure comes from the pd bench.
+VDRV vdrv 0 {vdd}
+VCLK vclk 0 {vdd}
+VSEQ vseq 0 {vdd}
+VBIA vbia 0 {vdd}
+
+* eight drivers with their inputs low
+XD1 0 g1 vdrv 0 drv
+XD2 0 g2 vdrv 0 drv
+XD3 0 g3 vdrv 0 drv
+XD4 0 g4 vdrv 0 drv
+XD5 0 g5 vdrv 0 drv
+XD6 0 g6 vdrv 0 drv
+XD7 0 g7 vdrv 0 drv
+XD8 0 g8 vdrv 0 drv
+
+* clock generator stopped
+XCK 0 0 ph1 ph2 ph3 ph4 running vclk 0 clkgen
+
+* sequencer in reset
+XSEQ 0 0 0 0 run pch ready vseq 0 seq
+
+* bias divider
+XBIAS feed_a feed_b vb vbia 0 bias
+
+.control
+set num_threads=1
+op
+let drv_leak_ua = -i(vdrv) * 1e6
+let clkgen_leak_ua = -i(vclk) * 1e6
+let seq_leak_ua = -i(vseq) * 1e6
+let bias_ua = -i(vbia) * 1e6
+let logic_leak_ua = drv_leak_ua + clkgen_leak_ua
+echo drv_leak_ua = $&drv_leak_ua
+echo clkgen_leak_ua = $&clkgen_leak_ua
+echo seq_leak_ua = $&seq_leak_ua
+echo bias_ua = $&bias_ua
+echo logic_leak_ua = $&logic_leak_ua
+.endc

@@ -1,0 +1,39 @@
+# Whole-macro runs over their CPU budget
+
+## Failure
+
+A whole-macro transient must stay within 3 CPU-minutes at tt. Three benches
+did not.
+
+| Bench | First form | CPU at tt |
+|---|---|---|
+| f320 | 520 ns, 50 ps steps | 3 min 44 s to 3 min 54 s |
+| wake | 700 ns, 100 ps steps | 4 min 31 s |
+| pd | two runs of 50.4 µs, 1 ns steps, centre tone on | stopped unfinished after 6 min 52 s |
+
+These CPU times were taken while other runs shared the machine, and a run
+alone takes less (f180 took 1 min 39 s alone and 4 min 34 s beside seven
+other runs), so the time-point counts that each bench prints
+(`tran_points`) are the figures to compare.
+
+## Cause
+
+Every run carries the sequencer's 330 kit-cell transistors, the clock
+generator and eight drivers, so each time point is costly, and the switching
+edges force short steps in every CLK4X period. The pd bench also kept the
+100 MHz centre tone on through its 50 µs hold, which held the step near 1 ns
+long after both clocks had stopped.
+
+## Fix
+
+The filter benches at 180, 320 and 434 MHz run for 440 ns, which leaves a
+340 ns start-up before their 100 ns window, and f100 runs for 400 ns with a
+60 ns window. The macro woke in 0.14 µs at 100 MHz in the wake bench at tt
+(schematic). The wake bench runs for 600 ns with 100 ps steps. A 450 ns record was tried
+first, and at every corner its last 20 periods still spread over 0.37 dB, so
+the measurement refused it. The baseband capacitors settle with a time
+constant near 50 ns, and 600 ns holds the wake-up and 20 settled periods at
+100 MHz. The pd bench runs with no tone
+and 10 ns steps through the hold, and its two runs then took 5 min 41 s
+together. Every deck uses the KLU solver, which gave
+the same f180 figures to 0.01 dB and about a tenth less CPU.
