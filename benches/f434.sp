@@ -6,7 +6,7 @@
 .control
 set num_threads=1
 save v(vemf) v(rf_out)
-tran 10p 440n 0 50p
+tran 10p 340n 0 50p
 let tran_points = length(time)
 echo tran_points = $&tran_points
 set wr_singlescale

@@ -12,7 +12,7 @@ did not.
 | pd | two runs of 50.4 µs, 1 ns steps, centre tone on | stopped unfinished after 6 min 52 s |
 
 These CPU times were taken while other runs shared the machine, and a run
-alone takes less (f180 took 1 min 39 s alone and 4 min 34 s beside seven
+alone takes less (f180 took 2 min 10 s alone and 4 min 34 s beside seven
 other runs), so the time-point counts that each bench prints
 (`tran_points`) are the figures to compare.
 
@@ -26,14 +26,21 @@ long after both clocks had stopped.
 
 ## Fix
 
-The filter benches at 180, 320 and 434 MHz run for 440 ns, which leaves a
-340 ns start-up before their 100 ns window, and f100 runs for 400 ns with a
-60 ns window. The macro woke in 0.14 µs at 100 MHz in the wake bench at tt
-(schematic). The wake bench runs for 600 ns with 100 ps steps. A 450 ns record was tried
+The f180 bench runs for 440 ns and f100 for 400 ns. At 440 ns, f320 took
+3 min 42 s (21 718 points) and f434 4 min 10 s (26 106 points) at tt with one
+other run beside them, and f180 took 2 min 10 s (15 829 points) alone, about
+8 ms a point. f320 now runs for 360 ns (17 680 points, 2 min 26 s alone) and
+f434 for 340 ns (20 013 points, 2 min 48 s with one other run), which still
+leaves at least 240 ns of start-up before their 100 ns window. The shorter records
+read slightly more loss, because the baseband capacitors have not quite
+settled: 3.49 dB against 3.43 dB for il_320 at tt, and 4.47 dB against
+4.39 dB for il_434 at tt.
+
+The wake bench runs for 600 ns with 100 ps steps. A 450 ns record was tried
 first, and at every corner its last 20 periods still spread over 0.37 dB, so
 the measurement refused it. The baseband capacitors settle with a time
 constant near 50 ns, and 600 ns holds the wake-up and 20 settled periods at
-100 MHz. The pd bench runs with no tone
-and 10 ns steps through the hold, and its two runs then took 5 min 41 s
-together. Every deck uses the KLU solver, which gave
-the same f180 figures to 0.01 dB and about a tenth less CPU.
+100 MHz. The pd bench runs with no tone and 10 ns steps through the hold,
+and its two runs then took 5 min 41 s together beside other runs (13 649 and
+13 584 points). Every deck uses the KLU solver, which gave the same f180
+figures to 0.01 dB and about a tenth less CPU.
