@@ -48,26 +48,26 @@ drawn yet, so every figure below comes from the schematic.
 ## Results
 
 Every figure below is from the schematic (no layout is extracted yet), made by
-`signoff run signoff/meinpathfilter.toml` as `.ci/run` runs it on this
-design. `make datasheet` writes the same figures at every corner to
-`doc/datasheet.md`.
-Each bench runs at every corner that its row names. The tt column is the
+`signoff run signoff/meinpathfilter.toml` in the `.ci/run` of commit 9265d26
+(a fresh clone, SIGNOFF OPEN); the commits after it change documents only.
+`make datasheet` writes the same figures at every corner to
+`doc/datasheet.md`. Each bench runs at every corner that its row names. The tt column is the
 figure of that bench's run at tt, and the worst column is the worst corner's.
 
 | Row | Figure (bench) | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|---|
 | il_100 | insertion loss at 100 MHz (f100) | ≤ 4 dB | 2.07 dB | 2.16 dB, ff_hot | met |
-| il_320 | insertion loss at 320 MHz (f320) | ≤ 4 dB | 3.43 dB | 3.70 dB, ff_hot | met |
+| il_320 | insertion loss at 320 MHz (f320) | ≤ 4 dB | 3.49 dB | 3.73 dB, ff_hot | met |
 | rej_100_lo | rejection 50 MHz below 100 MHz (f100) | ≥ 18 dB | 20.0 dB | 16.4 dB, ss_hot | open |
 | rej_100_hi | rejection 50 MHz above 100 MHz (f100) | ≥ 18 dB | 22.5 dB | 18.5 dB, ss_hot | met |
-| rej_320_lo | rejection 50 MHz below 320 MHz (f320) | ≥ 18 dB | 25.7 dB | 19.9 dB, ss_hot | met |
-| rej_320_hi | rejection 50 MHz above 320 MHz (f320) | ≥ 18 dB | 26.7 dB | 21.6 dB, ss_hot | met |
+| rej_320_lo | rejection 50 MHz below 320 MHz (f320) | ≥ 18 dB | 25.7 dB | 19.8 dB, ss_hot | met |
+| rej_320_hi | rejection 50 MHz above 320 MHz (f320) | ≥ 18 dB | 26.8 dB | 21.5 dB, ss_hot | met |
 | function_tt, function | insertion loss at 180 MHz (f180) | ≤ 4 dB | 2.44 dB | 2.57 dB, ff_hot | met |
 | power_320 | supply power at 320 MHz (f320) | ≤ 6 mW | 4.62 mW | tt only | met |
 | wake_100 | wake-up at 100 MHz (wake) | ≤ 1 µs | 0.15 µs | 0.17 µs, ss_cold | met |
 | pd_current | power-down current (pd) | ≤ 4 µA | 1.13 µA | 2.37 µA, ff_hot (the row's corner) | met |
 | divider_start | first phase to rise (clkgen) | 1 | 1 | 1 at every corner | met |
-| il_434 (stretch) | insertion loss at 434 MHz (f434) | ≤ 5 dB | 4.39 dB | 4.86 dB, ff_hot | met |
+| il_434 (stretch) | insertion loss at 434 MHz (f434) | ≤ 5 dB | 4.47 dB | 4.90 dB, ff_hot | met |
 | gate_gap_min, gate_gap_max | gap between switch gates at 0.75 V (clkgen) | 0 to 25 ps | 13.2 to 15.5 ps | −11.1 ps ff_hot, 55.9 ps ss_cold | open |
 | gate_rise | switch-gate rise, 10 to 90 % (clkgen) | ≤ 150 ps | 105 ps | 132 ps, ss_cold | met |
 | gate_fall | switch-gate fall, 10 to 90 % (clkgen) | ≤ 80 ps | 60 ps | 73 ps, ss_hot | met |

@@ -8,18 +8,18 @@ a row does not name is shown as not run.
 | Row | Specified as | Limit | tt | ss_cold | ss_hot | ff_hot | From |
 |---|---|---|---|---|---|---|---|
 | il_100 | Insertion loss at the 100 MHz centre, extracted core, every corner | ≤ 4 dB | 2.074 | 1.913 | 1.947 | 2.164 | schematic |
-| il_320 | Insertion loss at the 320 MHz centre, extracted core, every corner | ≤ 4 dB | 3.431 | 2.762 | 2.92 | 3.698 | schematic |
+| il_320 | Insertion loss at the 320 MHz centre, extracted core, every corner | ≤ 4 dB | 3.49 | 2.854 | 3.017 | 3.73 | schematic |
 | rej_100_lo | Rejection at 50 MHz below the 100 MHz centre, relative to centre gain, extracted core | ≥ 18 dB | 20.03 | 18.25 | 16.43 | 19.46 | schematic |
 | rej_100_hi | Rejection at 50 MHz above the 100 MHz centre, relative to centre gain, extracted core | ≥ 18 dB | 22.48 | 20.74 | 18.53 | 21.3 | schematic |
-| rej_320_lo | Rejection at 50 MHz below the 320 MHz centre, relative to centre gain, extracted core | ≥ 18 dB | 25.7 | 21.4 | 19.93 | 25.7 | schematic |
-| rej_320_hi | Rejection at 50 MHz above the 320 MHz centre, relative to centre gain, extracted core | ≥ 18 dB | 26.68 | 23.28 | 21.64 | 26.86 | schematic |
+| rej_320_lo | Rejection at 50 MHz below the 320 MHz centre, relative to centre gain, extracted core | ≥ 18 dB | 25.7 | 21.22 | 19.78 | 25.63 | schematic |
+| rej_320_hi | Rejection at 50 MHz above the 320 MHz centre, relative to centre gain, extracted core | ≥ 18 dB | 26.82 | 23.23 | 21.51 | 26.82 | schematic |
 | wake_100 | Wake-up at the 100 MHz centre: enable to output within 1 dB of its final amplitude, transistors | ≤ 1 us | 0.15 | 0.17 | 0.17 | 0.14 | schematic |
 | pd_current | Power-down supply current, clocks stopped, bias divider included, transistors | ≤ 4 uA | not run | not run | not run | 2.374 | schematic |
-| power_320 | Supply power running at the 320 MHz centre, transistors | ≤ 6 mW | 4.62 | not run | not run | not run | schematic |
+| power_320 | Supply power running at the 320 MHz centre, transistors | ≤ 6 mW | 4.619 | not run | not run | not run | schematic |
 | function_tt | Whole macro woken by its sequencer, insertion loss at a 180 MHz centre, typical | ≤ 4 dB | 2.437 | not run | not run | not run | schematic |
 | function | Whole macro woken by its sequencer, insertion loss at a 180 MHz centre, every corner | ≤ 4 dB | 2.437 | 2.101 | 2.175 | 2.571 | schematic |
 | divider_start | The first switch phase to rise after the sequencer starts the divider (phases are numbered 1 to 4) | = 1  | 1 | 1 | 1 | 1 | schematic |
-| il_434 | Insertion loss at a 434 MHz centre, extracted core | ≤ 5 dB | 4.389 | 3.989 | 3.635 | 4.858 | schematic |
+| il_434 | Insertion loss at a 434 MHz centre, extracted core | ≤ 5 dB | 4.47 | 4.166 | 3.866 | 4.905 | schematic |
 | gate_gap_min | Smallest gap between adjacent switch gates at 0.75 V, eight run offsets and a late CLK4X | ≥ 0 ps | 13.17 | 28.79 | 23.75 | -11.05 | schematic |
 | gate_gap_max | Largest gap between adjacent switch gates at 0.75 V | ≤ 25 ps | 15.53 | 55.86 | 36.31 | -6.541 | schematic |
 | gate_fall | Slowest switch-gate fall, 10 to 90 percent | ≤ 80 ps | 59.6 | 65.52 | 73.35 | 56.39 | schematic |
