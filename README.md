@@ -48,7 +48,7 @@ drawn yet, so every figure below comes from the schematic.
 ## Results
 
 Every figure below is from the schematic (no layout is extracted yet), made by
-`signoff run signoff/meinpathfilter.toml` in the `.ci/run` of commit 9265d26
+`signoff run signoff/meinpathfilter.toml` in the `.ci/run` of commit 8fe5407
 (a fresh clone, SIGNOFF OPEN); the commits after it change documents only.
 `make datasheet` writes the same figures at every corner to
 `doc/datasheet.md`. Each bench runs at every corner that its row names. The tt column is the
