@@ -8,6 +8,7 @@ CONFIG := signoff/meinpathfilter.toml
 all: build
 
 include mk/seq.mk
+include mk/sweep.mk
 
 # Install the Python packages that the scripts import
 deps: build/.deps
@@ -33,10 +34,6 @@ signoff: build
 		case $$config in *.limits.toml) continue;; esac; \
 		signoff run $$config || exit 1; \
 	done
-
-# Sweep coil, node and baseband capacitors on transistors
-sweep: build
-	$(PYTHON) scripts/sweep.py --out build/sweep --table doc/sweep.csv
 
 # Datasheet table and plots from the last sign-off run
 datasheet: deps
