@@ -1,5 +1,6 @@
 # Filter loss, rejection and supply power
 
+import argparse
 import math
 import sys
 
@@ -9,13 +10,29 @@ from meas import report, wave
 from meas.wave import MeasError
 
 
-def measure(time, columns, fc, offset, window, power):
+def spacing_label(spacing):
+    # name a spacing in MHz, with p for the decimal point
+    text = f"{spacing / 1e6:.3f}".rstrip("0").rstrip(".")
+    return text.replace(".", "p")
+
+
+def measure(time, columns, fc, offset, window, power, offsets=()):
     # check the tones and the window
     if fc <= 0:
         raise MeasError(f"--fc must be positive, not {fc:g}")
     if offset < 0 or offset >= fc:
         raise MeasError(f"--offset must lie in [0, fc), not {offset:g}")
+    for spacing in offsets:
+        if not math.isfinite(spacing) or spacing <= 0 or spacing >= fc:
+            raise MeasError(f"--offsets must lie in (0, fc), not {spacing:g}")
+        if abs(spacing / 1e3 - round(spacing / 1e3)) > 1e-6 * spacing / 1e3:
+            raise MeasError(f"--offsets must be whole kHz, not {spacing:g}")
+    labels = [spacing_label(spacing) for spacing in offsets]
+    if len(set(labels)) != len(labels):
+        raise MeasError("--offsets names a spacing twice")
     tones = [fc, fc - offset, fc + offset] if offset > 0 else [fc]
+    for spacing in offsets:
+        tones += [fc - spacing, fc + spacing]
     for frequency in tones:
         if not wave.whole_periods(window, frequency):
             raise MeasError(f"window of {window:g} s is not a whole number of periods at {frequency:g} Hz")
@@ -39,6 +56,10 @@ def measure(time, columns, fc, offset, window, power):
     if offset > 0:
         values["rej_lo_db"] = gains[0] - gains[1]
         values["rej_hi_db"] = gains[0] - gains[2]
+    first = 3 if offset > 0 else 1
+    for index, label in enumerate(labels):
+        values[f"rel_lo{label}_db"] = gains[first + 2 * index] - gains[0]
+        values[f"rel_hi{label}_db"] = gains[first + 2 * index + 1] - gains[0]
     if power:
         points, vdd = wave.cut(time, columns["vdd"], *edges)
         _, idd = wave.cut(time, columns["idd"], *edges)
@@ -46,11 +67,19 @@ def measure(time, columns, fc, offset, window, power):
     return values
 
 
+def spacings(text):
+    try:
+        return [float(field) for field in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a list of numbers: {text}")
+
+
 def main(argv=None):
     parser = report.Parser(prog="meas.filter")
     parser.add_argument("--fc", type=float, required=True)
     parser.add_argument("--offset", type=float, required=True)
     parser.add_argument("--window", type=float, required=True)
+    parser.add_argument("--offsets", type=spacings, default=[])
     parser.add_argument("--power", action="store_true")
     parser.add_argument("--file", default="filter.txt")
     options = parser.parse_args(argv)
@@ -59,7 +88,7 @@ def main(argv=None):
     report.progress(f"reading {options.file}")
     names = ["vemf", "vout"] + (["vdd", "idd"] if options.power else [])
     time, columns = wave.read(path, names)
-    values = measure(time, columns, options.fc, options.offset, options.window, options.power)
+    values = measure(time, columns, options.fc, options.offset, options.window, options.power, options.offsets)
     report.figures(values)
 
 

@@ -1,7 +1,26 @@
 # Design sweeps on transistors
 
-.PHONY: sweep
+.PHONY: sweep offcentre crossings
 
-# Sweep coil, node and baseband capacitors
+SWEEP_OUT ?= build/sweep
+OFFCENTRE_OUT ?= build/offcentre
+CROSSINGS_OUT ?= build/crossings
+PIN ?=
+SWEEP_JOBS ?= 3
+JOBS ?= 3
+OFFCENTRE_FLAGS ?=
+CROSSINGS_FLAGS ?=
+
+# Sweep DC block, coil and switch width
+# Finished runs in SWEEP_OUT whose inputs are unchanged are taken again,
+# because the whole sweep takes CPU-hours.
 sweep: build
-	$(PYTHON) scripts/sweep.py --out build/sweep --table doc/sweep.csv
+	$(PYTHON) scripts/sweep.py --out $(SWEEP_OUT) --table doc/sweep.csv --reuse -j $(SWEEP_JOBS)
+
+# Run the committed design at fc -/+ 4 and 8 MHz
+offcentre: build
+	$(PYTHON) scripts/offcentre.py --out $(OFFCENTRE_OUT) --table doc/offcentre.csv $(if $(PIN),--pin $(PIN)) $(OFFCENTRE_FLAGS) -j $(JOBS)
+
+# Run the shortest bench of each block at the crossings
+crossings: build
+	$(PYTHON) scripts/crossings.py --out $(CROSSINGS_OUT) --table doc/crossings.md $(if $(PIN),--pin $(PIN)) $(CROSSINGS_FLAGS) -j $(JOBS)

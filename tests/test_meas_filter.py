@@ -169,3 +169,70 @@ def test_refuses_without_run_dir(tmp_path):
     print("refusing without SIGNOFF_DIR")
     check_refusal(run_module(tmp_path, *ARGS, env={}), "SIGNOFF_DIR is not set")
     check_refusal(run_module(tmp_path, "--fc", "100e6"), "required")
+
+
+# off-centre points
+
+def write_tones(folder, tones, stop=STOP):
+    # tones: (frequency, gain, phase); an early transient that the window must leave out
+    time = uneven(stop, 10e-12)
+    early = 1 + 2 * np.exp(-time / 4e-9)
+    vemf = 0.02 + sum(0.1 * np.sin(2 * math.pi * f * time + phase) for f, _, phase in tones)
+    vout = 0.3 + early * sum(0.05 * gain * np.sin(2 * math.pi * f * time + phase - 0.5) for f, gain, phase in tones)
+    wave.write(folder / "filter.txt", time, {"vemf": vemf, "vout": vout})
+
+
+def five_tones(gains):
+    spacings = [0, -4e6, 4e6, -8e6, 8e6]
+    return [(FC + spacing, gain, 0.7 * index) for index, (spacing, gain) in enumerate(zip(spacings, gains))]
+
+
+@pytest.mark.parametrize("lower, upper", [(0.35, 0.5), (0.5, 0.35)])
+def test_offsets(tmp_path, monkeypatch, capsys, lower, upper):
+    print(f"five tones, S21 0.7 at fc, {lower} at -4 MHz and {upper} at +4 MHz")
+    write_tones(tmp_path, five_tones([0.7, lower, upper, 0.2, 0.1]), stop=300e-9)
+    values = measure(monkeypatch, capsys, tmp_path,
+                     "--fc", "100e6", "--offset", "0", "--offsets", "4e6,8e6", "--window", "250e-9")
+    assert list(values) == ["il_db", "rel_lo4_db", "rel_hi4_db", "rel_lo8_db", "rel_hi8_db"]
+    assert 10 ** (-values["il_db"] / 20) == pytest.approx(0.7, rel=1e-4)
+    assert 10 ** (values["rel_lo4_db"] / 20) == pytest.approx(lower / 0.7, rel=1e-4)
+    assert 10 ** (values["rel_hi4_db"] / 20) == pytest.approx(upper / 0.7, rel=1e-4)
+    assert 10 ** (values["rel_lo8_db"] / 20) == pytest.approx(0.2 / 0.7, rel=1e-4)
+    assert 10 ** (values["rel_hi8_db"] / 20) == pytest.approx(0.1 / 0.7, rel=1e-4)
+
+
+def test_offsets_beside_rejection(tmp_path, monkeypatch, capsys):
+    print("rejection tones and a 2.5 MHz pair together")
+    tones = [(FC, 0.7, 0), (FC - OFFSET, 0.05, 1), (FC + OFFSET, 0.1, 2), (FC - 2.5e6, 0.6, 3), (FC + 2.5e6, 0.3, 4)]
+    write_tones(tmp_path, tones, stop=450e-9)
+    values = measure(monkeypatch, capsys, tmp_path,
+                     "--fc", "100e6", "--offset", "50e6", "--offsets", "2.5e6", "--window", "400e-9")
+    assert list(values) == ["il_db", "rej_lo_db", "rej_hi_db", "rel_lo2p5_db", "rel_hi2p5_db"]
+    assert 10 ** (values["rej_lo_db"] / 20) == pytest.approx(0.7 / 0.05, rel=1e-4)
+    assert 10 ** (values["rej_hi_db"] / 20) == pytest.approx(0.7 / 0.1, rel=1e-4)
+    assert 10 ** (values["rel_lo2p5_db"] / 20) == pytest.approx(0.6 / 0.7, rel=1e-4)
+    assert 10 ** (values["rel_hi2p5_db"] / 20) == pytest.approx(0.3 / 0.7, rel=1e-4)
+
+
+FIVE = ["--fc", "100e6", "--offset", "0", "--window", "250e-9"]
+
+
+@pytest.mark.parametrize("offsets, message", [
+    ("4e6,x", "not a list of numbers"),
+    ("4e6,,8e6", "not a list of numbers"),
+    ("nan", "--offsets must lie in (0, fc)"),
+    ("100e6", "--offsets must lie in (0, fc)"),
+    ("4e6,4e6", "names a spacing twice"),
+    ("4.0005e6", "must be whole kHz"),
+    ("3e6", "not a whole number of periods at 9.7e+07 Hz"),
+])
+def test_refuses_bad_offsets(tmp_path, offsets, message):
+    print(f"refusing --offsets {offsets}")
+    write_tones(tmp_path, five_tones([0.7, 0.35, 0.5, 0.2, 0.1]), stop=300e-9)
+    check_refusal(run_module(tmp_path, *FIVE, "--offsets", offsets), message)
+
+
+def test_refuses_missing_offset_tone(tmp_path):
+    print("refusing a source without the +8 MHz tone")
+    write_tones(tmp_path, five_tones([0.7, 0.35, 0.5, 0.2, 0.1])[:4], stop=300e-9)
+    check_refusal(run_module(tmp_path, *FIVE, "--offsets", "4e6,8e6"), "vemf carries no tone at 1.08e+08 Hz")
