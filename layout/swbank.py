@@ -43,22 +43,29 @@ VIA1_OFFSETS = {1: [0.0], 2: [-0.16, 0.16], 3: [-0.32, 0.0, 0.32], 4: [-0.48, -0
 # Met2 width where a stripe lands on its strap or bus, one via2 column for each 0.4 um
 VIA2_WIDTH = {1: 0.28, 2: 0.68, 3: 1.08, 4: 1.48, 6: 2.28}
 
-# Vertical plan (um): diffusion from 0 to FINGER_WIDTH, gates and node A above, basebands below
+# Vertical plan (um): diffusion from 0 to FINGER_WIDTH, node A and the gates above, basebands below
 CUT_WINDOW = (0.085, 0.135)         # mcon and via1 keep-in from the diffusion's bottom and top
 SOURCE_TOP = 0.05                   # source stripes stop this far below the diffusion's top
 NECK = 0.14                         # source stripe at its own width below the diffusion
 GATE_CONTACT = 0.20                 # poly licon above the diffusion
 RING_WIDTH = 0.41                   # p+ tap, licons 0.12 from each edge
 RING_GAP = 0.85                     # array diffusion to ring tap
-GATE_BUS_WIDTH = 0.50
-GATE_BUS_SPACE = 0.30
-GATE_BUS_GAP = 0.34                 # ring tap to first gate bus
+A_STRAP_GAP = 0.34                  # ring tap to A strap
 A_STRAP_WIDTH = 3.0
-A_STRAP_SPACE = 0.40
-BASEBAND_WIDTH = 2.5
+A_STRAP_SPACE = 0.40                # A strap to the first VSS line
+GATE_BUS_WIDTH = 0.50
+GATE_BUS_SPACE = 1.20
+SHIELD_WIDTH = 0.30
+RISER_WIDTH = 0.14
+BASEBAND_WIDTH = 5.0
 BASEBAND_SPACE = 0.40
 BASEBAND_GAP = 0.39                 # ring tap to first baseband bus
 STRAP_OVERHANG = 0.40               # straps and buses past the end strips
+
+# Met3 lines above the A strap, bottom to top
+# No two buses of adjacent phases run side by side. The second VSS line parts G3 from G2, and the first
+# keeps the strap's edge off G1.
+GATE_TRACKS = ["VSS", "G1", "G3", "VSS", "G2", "G4"]
 
 
 def device_order(fingers):
@@ -112,16 +119,20 @@ def draw(fingers=FINGERS, finger_width=FINGER_WIDTH):
     cut_low, cut_high = CUT_WINDOW[0], top - CUT_WINDOW[1]
     tally = {"strips": strips}
 
-    # Place the ring, the gate buses, the A strap and the baseband buses
+    # Place the ring, the A strap, the gate lines and the baseband buses
     ring_south = -RING_GAP - RING_WIDTH
     ring_north = top + RING_GAP
     ring_west = -RING_GAP - RING_WIDTH
     ring_east = length + RING_GAP
-    gate_bus = [ring_north + RING_WIDTH + GATE_BUS_GAP + k * (GATE_BUS_WIDTH + GATE_BUS_SPACE)
-                for k in range(4)]
-    shield = gate_bus[-1] + GATE_BUS_WIDTH + GATE_BUS_SPACE
-    a_bottom = shield + GATE_BUS_WIDTH + A_STRAP_SPACE
+    a_bottom = ring_north + RING_WIDTH + A_STRAP_GAP
     a_top = a_bottom + A_STRAP_WIDTH
+    tracks, y = [], a_top + A_STRAP_SPACE
+    for net in GATE_TRACKS:
+        width = SHIELD_WIDTH if net == "VSS" else GATE_BUS_WIDTH
+        tracks.append((net, y, y + width))
+        y += width + GATE_BUS_SPACE
+    gate_bus = {int(net[1:]) - 1: (low, high) for net, low, high in tracks if net != "VSS"}
+    shields = [(low, high) for net, low, high in tracks if net == "VSS"]
     baseband_top = [ring_south - BASEBAND_GAP - k * (BASEBAND_WIDTH + BASEBAND_SPACE) for k in range(4)]
 
     # Draw the active area and its implant
@@ -195,17 +206,20 @@ def draw(fingers=FINGERS, finger_width=FINGER_WIDTH):
               gates[-1]["x2"] + 0.16, contact_high + NPC_MARGIN)
 
     # Draw each gate contact and its riser to the switch's gate bus
-    # Every riser runs up to the last bus, so that each gate sees the same drain stripes beside it.
-    riser_top = gate_bus[-1] + GATE_BUS_WIDTH / 2 + 0.185
+    # Risers stay in minimum-width met1 up to their own bus, which keeps them farthest from the met3
+    # buses that they pass under. Every riser crosses the same A strap, so the four gates see the same A.
     for centre, device in gate_contacts:
         bank.rect(LICON, centre - 0.085, contact_low, centre + 0.085, contact_high)
         bank.rect(LI, centre - 0.175, contact_low, centre + 0.175, contact_high)
         bank.rect(MCON, centre - 0.085, contact_low, centre + 0.085, contact_high)
         bank.rect(MET1, centre - 0.13, contact_low - 0.09, centre + 0.13, contact_high + 0.085)
-        bank.rect(VIA1, centre - 0.075, contact_low + 0.01, centre + 0.075, contact_low + 0.16)
-        bus_middle = gate_bus[device] + GATE_BUS_WIDTH / 2
-        bank.rect(MET2, centre - 0.14, contact_low - 0.09, centre + 0.14, riser_top)
-        bank.rect(VIA2, centre - 0.1, bus_middle - 0.1, centre + 0.1, bus_middle + 0.1)
+        low, high = gate_bus[device]
+        middle = (low + high) / 2
+        bank.rect(MET1, centre - RISER_WIDTH / 2, contact_low, centre + RISER_WIDTH / 2, middle)
+        bank.rect(MET1, centre - 0.13, middle - 0.17, centre + 0.13, middle + 0.16)
+        bank.rect(VIA1, centre - 0.075, middle - 0.075, centre + 0.075, middle + 0.075)
+        bank.rect(MET2, centre - 0.14, middle - 0.185, centre + 0.14, middle + 0.185)
+        bank.rect(VIA2, centre - 0.1, middle - 0.1, centre + 0.1, middle + 0.1)
 
     # Draw the guard ring in p+ tap, li and, on its sides, met1
     ring = [
@@ -226,16 +240,21 @@ def draw(fingers=FINGERS, finger_width=FINGER_WIDTH):
         bank.cuts(MCON, x1 + 0.06, y1 + 0.12, x2 - 0.06, y2 - 0.12)
 
     # Draw the gate buses
-    for k, bottom in enumerate(gate_bus):
-        bank.rect(MET3, ring_west, bottom, length, bottom + GATE_BUS_WIDTH)
-        bank.label(MET3, f"G{k + 1}", ring_west + 0.2, bottom + GATE_BUS_WIDTH / 2)
+    for device, (low, high) in sorted(gate_bus.items()):
+        bank.rect(MET3, ring_west, low, length, high)
+        bank.label(MET3, f"G{device + 1}", ring_west + 0.2, (low + high) / 2)
 
-    # Shield the last gate bus from the A strap with a VSS line, dropped to the ring's west side
-    bank.rect(MET3, ring_west, shield, length, shield + GATE_BUS_WIDTH)
+    # Draw the VSS lines and drop them to the ring's west side
     column = ring_west + RING_WIDTH / 2
-    bank.rect(MET2, column - 0.14, ring_north - 0.7, column + 0.14, shield + GATE_BUS_WIDTH)
+    highest = max(low + high for low, high in shields) / 2
+    bank.rect(MET2, column - 0.14, ring_north - 0.7, column + 0.14, highest + 0.2)
     bank.column(VIA1, column, ring_north - 0.615, ring_north + RING_WIDTH - 0.145)
-    bank.row(VIA2, shield + GATE_BUS_WIDTH / 2, ring_west + 0.04, ring_west + RING_WIDTH - 0.04)
+    for low, high in shields:
+        middle = (low + high) / 2
+        bank.rect(MET3, ring_west, low, length, high)
+        # Widen the line around its via2, which needs 0.085 um of met3 on two adjacent sides.
+        bank.rect(MET3, ring_west, middle - 0.2, ring_west + RING_WIDTH, middle + 0.2)
+        bank.row(VIA2, middle, ring_west + 0.04, ring_west + RING_WIDTH - 0.04)
 
     # Draw the node A strap and the baseband buses in met3 and met4
     west, east = -STRAP_OVERHANG, length + STRAP_OVERHANG
@@ -252,7 +271,8 @@ def draw(fingers=FINGERS, finger_width=FINGER_WIDTH):
         bank.label(MET4, f"BB{k + 1}", length / 2, bus_top - BASEBAND_WIDTH / 2)
     bank.label(MET1, "VSS", ring_west + RING_WIDTH / 2, top / 2)
 
-    tally.update(length=length, strap_length=east - west, a_width=A_STRAP_WIDTH, baseband_width=BASEBAND_WIDTH)
+    tally.update(length=length, strap_length=east - west, a_width=A_STRAP_WIDTH, baseband_width=BASEBAND_WIDTH,
+                 gate_bus_length=length - ring_west)
     return bank, tally
 
 
@@ -269,6 +289,8 @@ def main():
     print(f"swbank: wrote {args.gds}, {tally['length']:.2f} um of active row")
     drain = sum(strip["x2"] - strip["x1"] for strip in tally["strips"] if strip["kind"] == "drain")
     print(f"swbank: {drain * FINGER_WIDTH:.2f} um2 of drain diffusion on node A")
+    squares = tally["gate_bus_length"] / GATE_BUS_WIDTH
+    print(f"swbank: each gate bus is {squares:.0f} squares of met3 end to end")
     Path(args.wires).write_text(wires.netlist(tally, args.command))
     print(f"swbank: wrote {args.wires}")
 

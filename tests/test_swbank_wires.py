@@ -91,7 +91,8 @@ def test_netlist_lumps_straps_at_their_centre():
 
 
 # Each finger of the drawn bank has two licon columns of 14 on each side, from 40 up to 52 fingers.
-@pytest.mark.parametrize("fingers, licon, source_via2, drain_via2", [(40, 1120, 480, 560), (52, 1456, 624, 728)])
+# Each source strip lands on its 5 um baseband bus through 4 columns of 12 via2 and carries two fingers.
+@pytest.mark.parametrize("fingers, licon, source_via2, drain_via2", [(40, 1120, 960, 560), (52, 1456, 1248, 728)])
 def test_drawn_bank_counts(fingers, licon, source_via2, drain_via2):
     print(f"drawing the bank with {fingers} fingers under {PYTHON_EXE}")
     script = (

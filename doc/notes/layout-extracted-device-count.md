@@ -8,7 +8,7 @@ signoff/CELL.toml`) hold:
 
 | Cell | Schematic | Extracted | In both banks or all eight drivers |
 |---|---|---|---|
-| swbank | 4 (nf = 40 each) | 160 nfet_01v8, 45 capacitors | 320 against 8 |
+| swbank | 4 (nf = 40 each) | 160 nfet_01v8, 43 capacitors | 320 against 8 |
 | drv | 4 | 19 (9 nfet_01v8, 2 pfet_01v8, 8 pfet_01v8_hvt), 10 capacitors | 152 against 32 |
 
 The drawn core therefore brings 472 devices into a whole-macro run in place
