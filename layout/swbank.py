@@ -10,7 +10,7 @@ from kit import (DIFF, LI, LICON, MCON, MET1, MET2, MET3, MET4, NPC, NSDM, POLY,
                  PSDM, TAP, VIA1, VIA2, VIA3, Drawing)
 
 # Switch size, each of the four switches
-FINGERS = 40           # a multiple of 4: pairs in ABCD DCBA groups
+FINGERS = 48           # a multiple of 4: pairs in ABCD DCBA groups
 FINGER_WIDTH = 5.0     # um
 GATE_LENGTH = 0.15     # um
 
