@@ -9,6 +9,8 @@ all: build
 
 include mk/seq.mk
 include mk/sweep.mk
+include mk/layout.mk
+include mk/extract.mk
 
 # Install the Python packages that the scripts import
 deps: build/.deps
@@ -18,7 +20,7 @@ build/.deps:
 	@mkdir -p build
 	touch $@
 
-build: deps seq
+build: deps seq extracted
 
 # Run the unit tests
 test: build

@@ -1,8 +1,8 @@
 Design review findings
 ======================
 
-The plan of meinpathfilter was reviewed in two rounds before and during the
-first transistor cut. The table gives each finding, the fix that the design
+The plan of meinpathfilter was reviewed in three rounds, before and during the
+first transistor cut and before the core was drawn. The table gives each finding, the fix that the design
 carries, and the bench or run that covers it. Every bench named here is a
 signoff bench of ``signoff/meinpathfilter.toml`` and runs at every corner of
 the specification unless its row names fewer.
@@ -141,3 +141,102 @@ Second review
        only after the ring has stepped twice.
      - clkgen (first_phase with ``run`` at eight offsets across a CLK4X
        period and with CLK4X starting 20 us late), pd
+
+Third review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 34 32 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R14
+     - serious
+     - With 200 pF DC blocks rej_100_lo is 16.4 dB at ss_hot, and the first
+       sweep moved only the coil and the baseband capacitance. Smaller
+       blocks lift it above 20 dB, and rej_100_hi becomes the weakest row.
+     - The DC block, the coil and the switch width are swept together
+       (``make sweep``, ``doc/sweep.csv``). The design takes 60 pF blocks
+       (33 MIM units), a 25.25 nH coil, 240 um switches and 240 pF of
+       baseband capacitance.
+     - f100 and f320 at every corner, ``make sweep``, ``make crossings``
+   * - R15
+     - serious
+     - The passband peaks 1 to 2 MHz above fc and is only 6 to 7 MHz wide,
+       which a centre tone alone does not show.
+     - The design is run at fc -/+ 4 and 8 MHz at both centres at tt and
+       ss_cold, and the gains relative to fc are kept for the model.
+     - ``make offcentre`` (``doc/offcentre.csv``)
+   * - R16
+     - serious
+     - A smaller DC block lowers each port's conductance at fc and narrows
+       the band, and a sweep without a bandwidth figure would pick the
+       smallest block.
+     - Every sweep point carries its gains at fc -/+ 4 MHz at ss_hot and
+       ss_cold, and the chosen point may not be narrower at ss_hot than the
+       first cut.
+     - ``make sweep`` (band columns of ``doc/sweep.csv``)
+   * - R17
+     - serious
+     - A phase retimed in a TSPC flop rises two stages after the clock and
+       falls one stage after it, so the gap spreads with the corner as the
+       decoded first cut did (-11 ps at ff_hot to 56 ps at ss_cold).
+     - Each phase is retimed by a static master-slave flop whose rising and
+       falling outputs pass the same stages, clocked on the ring's own
+       CLK4X edge, so the decode has a whole period. Only the driver's last
+       stage is skewed.
+     - clkgen at every corner and at the three crossings, clkgen_mc
+   * - R18
+     - serious
+     - Extraction gives capacitance only, and the via and contact resistance
+       of the switches rises 1.9 to 2.6 times at the high resistance corner,
+       which neither LVS nor a capacitance extraction sees.
+     - ``layout/swbank.py`` counts the cuts and squares that it draws and
+       writes them as the kit's resistor models into the generated
+       ``ip/swbank_wires.spice``, which the top places between the routes
+       and the bank.
+     - every whole-macro bench, swbank_ron, ``tests/test_swbank_wires.py``
+   * - R19
+     - serious
+     - CI outgrows 30 minutes on 8 cores, and an extracted switch of
+       unmerged fingers multiplies the device count of every whole-macro
+       run.
+     - Each bench is counted in time points before it lands, and the
+       extracted cells are simulated with their parallel fingers merged and
+       every capacitor kept (``scripts/merge_fingers.py``).
+     - ``tests/test_merge_fingers.py``, the ``tran_points`` figure of every
+       bench
+   * - R20
+     - minor
+     - A mismatch row at tt cannot fail, and a fixed 0.75 V threshold misses
+       the switch's own turn-on at the slow and fast corners.
+     - The mismatch bench judges the smallest gap at ff_hot and the largest
+       at ss_cold in 20 samples each, at the turn-on level of a switch found
+       in the same deck.
+     - clkgen_mc (gate_gap_min_mc, gate_gap_max_mc)
+   * - R21
+     - minor
+     - Timing-driven placement removes buffers, so the delay cells of the
+       precharge return can vanish from the routed sequencer.
+     - The flow script marks the chain dont_touch and checks the routed
+       netlist for it.
+     - not built yet (seq_setup, seq_hold and seq_route in
+       ``signoff/pending``)
+   * - R22
+     - minor
+     - The worst rej_100_hi and il_100 lie at slow transistors with low
+       passives, which CI never runs.
+     - Each block's shortest bench runs once at three crossings of the
+       ranges, and f100 and f320 run there on the extracted core.
+     - ``make crossings`` (``doc/crossings.md``)
+   * - R23
+     - minor
+     - The pd bench watched a fixed list of clock generator nodes, so new
+       retiming nodes would go unwatched in power-down.
+     - Every storage node of the retimed clock generator is saved and
+       judged by the pd bench.
+     - pd (pd_nodes)

@@ -117,14 +117,22 @@ def switch_bank(width_um):
     for line in committed("swbank").splitlines():
         if device(line):
             line = resize(line, width_um, fingers)
-        elif line.startswith("* 200 um in 40 fingers"):
+        elif re.match(r"^\* \d+ um in \d+ fingers", line):
             line = f"* {width_um} um in {fingers} fingers of 5 um, swept"
         lines.append(line)
     return "\n".join(lines) + "\n"
 
 
+def committed_width():
+    widths = {device(line)[0] for line in committed("swbank").splitlines() if device(line)}
+    if len(widths) != 1:
+        sys.exit("sweep: the committed swbank has switches of different widths")
+    return widths.pop()
+
+
 def driver(width_um):
-    scale = width_um / 200
+    # The committed driver is sized for the committed switch.
+    scale = width_um / committed_width()
     lines = []
     for line in committed("drv").splitlines():
         sizes = device(line)
@@ -140,7 +148,7 @@ def dc_block(units):
     text, count = re.subn(r"\bm=\d+", f"m={units}", text)
     if count != 1:
         sys.exit("sweep: the committed dcblk has no single m=")
-    text = re.sub(r"^\* 110 MIM units give 200 pF, 8 ohm at 100 MHz\. ",
+    text = re.sub(r"^\* \d+ MIM units give \d+ pF, \d+ ohm at 100 MHz\. ",
                   f"* {units} MIM units, {units * UNIT_PF:.0f} pF, swept. ", text, flags=re.M)
     return text
 
