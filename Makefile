@@ -40,7 +40,7 @@ signoff: build
 # Datasheet table and plots from the last sign-off run
 datasheet: deps
 	$(PYTHON) scripts/datasheet.py build/signoff/meinpathfilter/spec/values.csv \
-		--run "signoff run signoff/meinpathfilter.toml (schematic), as .ci/run makes it"
+		--run "signoff run signoff/meinpathfilter.toml (swbank and drv extracted, every other block schematic), as .ci/run makes it"
 	$(PYTHON) scripts/plot_datasheet.py --clkgen build/signoff/meinpathfilter/spec/clkgen/tt \
 		--filter build/signoff/meinpathfilter/spec/f320/tt --out doc/plots
 

@@ -217,7 +217,7 @@ Third review
      - The mismatch bench judges the smallest gap at ff_hot and the largest
        at ss_cold in 20 samples each, at the turn-on level of a switch found
        in the same deck.
-     - clkgen_mc (gate_gap_min_mc, gate_gap_max_mc)
+     - clkgen_mc (gate_gap_mismatch_min, gate_gap_mismatch_max)
    * - R21
      - minor
      - Timing-driven placement removes buffers, so the delay cells of the

@@ -10,7 +10,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from sweep import CONFIG, CROSSINGS, ROOT, changed_cells, head_commit, pinned_config, simulate
+from sweep import CONFIG, CROSSINGS, ROOT, changed_cells, head_commit, netlist_words, pinned_config, simulate
 
 BENCHES = ["clkgen", "f100", "f320", "wake", "pd", "leak"]
 LIMITS = "signoff/meinpathfilter.limits.toml"
@@ -123,7 +123,7 @@ def main():
         "",
         *textwrap.wrap(
             "Each block's shortest bench is run once at the crossings of the specification's ranges, "
-            f"which sign-off does not run. Every figure is from the schematic of {source}, and is judged "
+            f"which sign-off does not run. Every figure is from {netlist_words(CROSSINGS)} of {source}, and is judged "
             "against the limit of its row in the specification. A row that the specification sets at one "
             "corner is still shown against its limit, and is marked as such.", 90),
         "",

@@ -202,7 +202,7 @@ class Run:
     def command(self):
         return ["signoff", "sim", str(self.config), self.bench, "--corner", self.corner,
                 "--at", f"lcoil={self.point.lcoil}", "--at", f"cbb_units={self.point.cbb_units}",
-                "--out", str(self.folder), "-j", "1"]
+                "--schematic", "--out", str(self.folder), "-j", "1"]
 
 
 def read_figures(folder, bench):
@@ -268,9 +268,29 @@ def simulate(label, command, folder, bench, reuse, lock, inputs=None):
     return result
 
 
+def drawn_cells(config):
+    # cells that a configuration or its includes run from a layout
+    data = tomllib.loads((ROOT / config).read_text())
+    drawn = drawn_cells(data["include"]) if "include" in data else []
+    for cell in data.get("cell", []):
+        if cell.get("layout") or cell.get("extracted"):
+            drawn.append(cell["name"])
+    return drawn
+
+
+def netlist_words(config):
+    drawn = drawn_cells(config)
+    if not drawn:
+        return "the schematic"
+    return f"the extracted {' and '.join(drawn)} with every other block on its schematic"
+
+
 def pinned_config(folder, base, cells):
     # A configuration on the committed copies of some cells, for runs while
     # the work tree holds an unfinished block.
+    drawn = [cell for cell in cells if cell in drawn_cells(base)]
+    if drawn:
+        sys.exit(f"sweep: {', '.join(drawn)} runs from its layout and cannot be pinned to a schematic")
     folder.mkdir(parents=True, exist_ok=True)
     text = f'include = "{base}"\n'
     for cell in cells:

@@ -161,10 +161,14 @@ ss_hot to its wires, where it lost about 1.3 dB with the 2.5 µm buses and
 
 ## Status
 
-The row stays open at 200 µm (8.64 Ω at ss_hot) and at 240 µm (7.30 Ω). It
-closes at 260 µm (52 fingers), weighed against the gate charge and the driver
-power, or with a looser limit. A 6 µm strap would take another 0.10 Ω at
-ss_hot for the gate charge given above.
+The bank is drawn at 48 fingers (240 µm), the width that the passives and
+width sweep chose for the filter rows. The row `ron` stays open there at
+7.30 Ω at ss_hot and is listed in `signoff/pending`, with the three widths
+tried (8.64 Ω at 40 fingers, 7.30 Ω at 48, 6.78 Ω at 52). It closes at 260 µm
+(52 fingers), but the wider switch adds gate charge to every driver, and
+power_320 has less than 0.2 mW of room at 240 µm on the extracted core. A
+6 µm strap would take another 0.10 Ω at ss_hot for the gate charge given
+above.
 
 ## Runs
 
