@@ -3,6 +3,10 @@
 * Each block sits on its own supply at its power-down operating point: driver
 * inputs low, run low with CLK4X low, the sequencer held in reset with both
 * clocks low. The whole-macro figure comes from the pd bench.
+*
+* The currents come from the last 200 ns of a 400 ns hold, not from an
+* operating point. A failed operating point turns silently into a transient
+* one and can leave a latch between its rails.
 VDRV vdrv 0 {vdd}
 VCLK vclk 0 {vdd}
 VSEQ vseq 0 {vdd}
@@ -29,11 +33,18 @@ XBIAS feed_a feed_b vb vbia 0 bias
 
 .control
 set num_threads=1
-op
-let drv_leak_ua = -i(vdrv) * 1e6
-let clkgen_leak_ua = -i(vclk) * 1e6
-let seq_leak_ua = -i(vseq) * 1e6
-let bias_ua = -i(vbia) * 1e6
+save i(vdrv) i(vclk) i(vseq) i(vbia)
+tran 1n 400n 0 10n
+let tran_points = length(time)
+echo tran_points = $&tran_points
+meas tran drv_current avg i(vdrv) from=200n to=400n
+meas tran clkgen_current avg i(vclk) from=200n to=400n
+meas tran seq_current avg i(vseq) from=200n to=400n
+meas tran bias_current avg i(vbia) from=200n to=400n
+let drv_leak_ua = -drv_current * 1e6
+let clkgen_leak_ua = -clkgen_current * 1e6
+let seq_leak_ua = -seq_current * 1e6
+let bias_ua = -bias_current * 1e6
 let logic_leak_ua = drv_leak_ua + clkgen_leak_ua
 echo drv_leak_ua = $&drv_leak_ua
 echo clkgen_leak_ua = $&clkgen_leak_ua

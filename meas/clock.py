@@ -10,6 +10,8 @@ from meas.wave import MeasError
 GATES = ["g1", "g2", "g3", "g4", "g5", "g6", "g7", "g8"]
 STEADY_PERIODS = 8
 PAIRS = ["12", "23", "34", "41"]
+DEFAULT_THRESHOLD = 0.75
+LEVEL_TOLERANCE = 1e-3
 
 
 def first_phase(time, bank, start, threshold):
@@ -42,7 +44,7 @@ def pulses_in(rises, falls, begin, end, label):
     return pulses
 
 
-def periods(time, bank, start, threshold, label):
+def periods(time, bank, start, threshold, label, count=STEADY_PERIODS):
     rises = [wave.crossings(time, gate, threshold, rising=True) for gate in bank]
     falls = [wave.crossings(time, gate, threshold, rising=False) for gate in bank]
     anchors = rises[0][rises[0] > start]
@@ -57,9 +59,9 @@ def periods(time, bank, start, threshold, label):
                 raise MeasError(f"{label}: a gate stops switching before the end of the record")
             continue
         found.append((pulses, anchors[index + 1]))
-        if len(found) == STEADY_PERIODS:
+        if len(found) == count:
             return found[::-1]
-    raise MeasError(f"{label}: {len(found)} whole periods after run rises, {STEADY_PERIODS} are needed")
+    raise MeasError(f"{label}: {len(found)} whole periods after run rises, {count} are needed")
 
 
 def weighted_median(values, weights):
@@ -95,8 +97,8 @@ def edge(time, gate, low, high, near, rising, label):
     return after[0] - before[-1]
 
 
-def bank_figures(time, bank, start, threshold, label):
-    steady = periods(time, bank, start, threshold, label)
+def bank_figures(time, bank, start, threshold, label, count):
+    steady = periods(time, bank, start, threshold, label, count)
     widths = np.array([[fall - rise for rise, fall in pulses] for pulses, _ in steady])
     gaps = np.array([
         [pulses[phase + 1][0] - pulses[phase][1] for phase in range(3)] + [end - pulses[3][1]]
@@ -116,8 +118,18 @@ def bank_figures(time, bank, start, threshold, label):
     return widths, gaps, max(rises), max(falls)
 
 
-def measure(path, threshold):
-    time, columns = wave.read(path, ["run"] + GATES)
+def level_from(path, column, name):
+    # The deck writes the level as a constant column, so it travels with the waveforms.
+    if column.max() - column.min() > LEVEL_TOLERANCE:
+        raise MeasError(f"{path.name}: column '{name}' is not constant "
+                        f"({column.min():.4f} to {column.max():.4f} V)")
+    return float(column.mean())
+
+
+def measure(path, threshold, column=None, count=STEADY_PERIODS):
+    time, columns = wave.read(path, ["run"] + GATES + ([column] if column else []))
+    if column:
+        threshold = level_from(path, columns[column], column)
 
     # find where run rises
     run = columns["run"]
@@ -127,6 +139,13 @@ def measure(path, threshold):
         raise MeasError(f"{path.name}: run never rises")
     start = starts[0]
 
+    # the threshold must lie inside the gate swing
+    low = min(columns[name].min() for name in GATES)
+    high = max(columns[name].max() for name in GATES)
+    if not low < threshold < high:
+        raise MeasError(f"{path.name}: threshold {threshold:.4f} V lies outside the gate swing "
+                        f"({low:.4f} to {high:.4f} V)")
+
     # measure each bank
     phase = None
     widths, gaps, rise, fall = [], [], [], []
@@ -135,7 +154,7 @@ def measure(path, threshold):
         found = first_phase(time, bank, start, threshold)
         phase = found if phase is None else farther(phase, found)
         label = f"{path.name} bank {number}"
-        bank_widths, bank_gaps, bank_rise, bank_fall = bank_figures(time, bank, start, threshold, label)
+        bank_widths, bank_gaps, bank_rise, bank_fall = bank_figures(time, bank, start, threshold, label, count)
         widths.append(bank_widths)
         gaps.append(bank_gaps)
         rise.append(bank_rise)
@@ -145,6 +164,8 @@ def measure(path, threshold):
 
     # reduce to figures in ps
     values = {"first_phase": phase}
+    if column:
+        values["threshold_v"] = threshold
     for index in range(4):
         values[f"width{index + 1}_ps"] = 1e12 * widths[:, index].mean()
     values["width_spread_ps"] = 1e12 * (widths.max() - widths.min())
@@ -157,10 +178,19 @@ def measure(path, threshold):
     return values
 
 
-def combine(files):
+def combine(files, names=None):
     values = {"first_phase": files[0]["first_phase"]}
     for each in files[1:]:
         values["first_phase"] = farther(values["first_phase"], each["first_phase"])
+
+    # one run has one turn-on level
+    if "threshold_v" in files[0]:
+        levels = [each["threshold_v"] for each in files]
+        if max(levels) - min(levels) > LEVEL_TOLERANCE:
+            where = ", ".join(f"{name} {level:.4f} V" for name, level in zip(names or [], levels))
+            raise MeasError(f"the files disagree on the threshold ({where or levels})")
+        values["threshold_v"] = levels[0]
+
     for name in files[0]:
         column = [each[name] for each in files]
         if name.startswith("width") and name != "width_spread_ps":
@@ -174,13 +204,21 @@ def combine(files):
 
 def main(argv=None):
     parser = report.Parser(prog="meas.clock")
-    parser.add_argument("--threshold", type=float, default=0.75)
+    parser.add_argument("--threshold", type=float)
+    parser.add_argument("--threshold-column")
+    parser.add_argument("--periods", type=int, default=STEADY_PERIODS)
     parser.add_argument("--files", default="clkgen_*.txt")
     options = parser.parse_args(argv)
+    if options.threshold is not None and options.threshold_column:
+        raise MeasError("give --threshold or --threshold-column, not both")
+    if options.periods < 1:
+        raise MeasError(f"--periods must be at least 1, not {options.periods}")
+    threshold = DEFAULT_THRESHOLD if options.threshold is None else options.threshold
 
     paths = report.matching(options.files)
     report.progress("reading " + " ".join(path.name for path in paths))
-    report.figures(combine([measure(path, options.threshold) for path in paths]))
+    files = [measure(path, threshold, options.threshold_column, options.periods) for path in paths]
+    report.figures(combine(files, [path.name for path in paths]))
 
 
 if __name__ == "__main__":

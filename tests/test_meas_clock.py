@@ -41,7 +41,7 @@ def trapezoids(pulses, low, high):
     return np.array(points)
 
 
-def write_clock(path, skip=None, changes=(), edges=None, periods=12, tail=1000):
+def write_clock(path, skip=None, changes=(), edges=None, periods=12, tail=1000, constants=None):
     """Write a two-bank clkgen table.
 
     skip maps a bank to the number of its phases left out of the first period.
@@ -49,7 +49,8 @@ def write_clock(path, skip=None, changes=(), edges=None, periods=12, tail=1000):
     with no width is dropped. edges maps
     (bank, phase) to its (rise, fall) in ps, 120 and 60 ps elsewhere.
     Periods 0 to 3 carry a long phase 1 that the steady window must leave out.
-    The record stops tail ps after the last rise of phase 1.
+    The record stops tail ps after the last rise of phase 1. constants maps
+    a column name to the value that it holds at every row.
     """
     skip, edges = skip or {}, edges or {}
     stop = START + periods * PERIOD + tail * PS
@@ -77,6 +78,8 @@ def write_clock(path, skip=None, changes=(), edges=None, periods=12, tail=1000):
     for name in clock.GATES:
         points, low = shapes[name]
         columns[name] = np.interp(time, points[:, 0], points[:, 1], right=low)
+    for name, value in (constants or {}).items():
+        columns[name] = np.full_like(time, value)
     wave.write(path, time, columns)
 
 
@@ -155,6 +158,44 @@ def test_record_ends_while_gate_high(tmp_path, monkeypatch, capsys):
         "rise_ps": 120, "fall_ps": 60})
 
 
+def shifted_gap(bank, level, rise=120, fall=60):
+    # A gap judged above 0.75 V grows by the later rise crossing and the earlier fall crossing.
+    low, high = LEVELS[bank]
+    return (level - THRESHOLD) / (high - low) * (rise + fall) / 0.8
+
+
+@pytest.mark.parametrize("level", [0.9, 0.6])
+def test_threshold_column(tmp_path, monkeypatch, capsys, level):
+    print(f"gaps judged at a turn-on level of {level} V read from the table")
+    write_clock(tmp_path / "clkgen_mc.txt", constants={"turn_on": level})
+    values = measure(monkeypatch, capsys, tmp_path, "--files", "clkgen_mc.txt", "--threshold-column", "turn_on")
+    extra = [shifted_gap(bank, level) for bank in (1, 2)]
+    assert values["threshold_v"] == pytest.approx(level, abs=1e-9)
+    for pair, gap in zip(clock.PAIRS, GAPS):
+        assert values[f"gap{pair}_ps"] == pytest.approx(gap + min(extra), abs=1e-3), pair
+    assert values["gap_min_ps"] == pytest.approx(min(GAPS) + min(extra), abs=1e-3)
+    assert values["gap_max_ps"] == pytest.approx(max(GAPS) + max(extra), abs=1e-3)
+
+
+def test_threshold_option(tmp_path, monkeypatch, capsys):
+    print("the same gaps at a threshold given on the command line")
+    write_clock(tmp_path / "clkgen_1.txt")
+    values = measure(monkeypatch, capsys, tmp_path, "--threshold", "0.9")
+    extra = [shifted_gap(bank, 0.9) for bank in (1, 2)]
+    assert "threshold_v" not in values
+    assert values["gap_max_ps"] == pytest.approx(max(GAPS) + max(extra), abs=1e-3)
+    assert values["gap_min_ps"] == pytest.approx(min(GAPS) + min(extra), abs=1e-3)
+
+
+@pytest.mark.parametrize("count, width1", [(4, 770), (8, (7 * 770 + 830) / 8)])
+def test_period_count(tmp_path, monkeypatch, capsys, count, width1):
+    print(f"the last {count} periods, a wide phase 1 sits in period 5 of 12")
+    write_clock(tmp_path / "clkgen_1.txt", changes=[(1, 5, 1, 60), (2, 5, 1, 60)])
+    values = measure(monkeypatch, capsys, tmp_path, "--periods", str(count))
+    assert values["width1_ps"] == pytest.approx(width1, abs=1e-3)
+    assert values["width_spread_ps"] == pytest.approx(20 if count == 4 else 70, abs=1e-3)
+
+
 def test_first_phase_ranking():
     assert clock.farther(1, 2) == 2
     assert clock.farther(4, 3) == 4
@@ -214,3 +255,48 @@ def test_refuses_idle_run(tmp_path):
     time = uneven(10e-9, 10 * PS)
     wave.write(tmp_path / "clkgen_1.txt", time, {name: np.zeros_like(time) for name in ["run"] + clock.GATES})
     check_refusal(run_module(tmp_path), "run never rises")
+
+
+def test_refuses_missing_level_column(tmp_path):
+    print("refusing a table without the level column")
+    write_clock(tmp_path / "clkgen_mc.txt")
+    check_refusal(run_module(tmp_path, "--files", "clkgen_mc.txt", "--threshold-column", "turn_on"),
+                  "no column 'turn_on'")
+
+
+def test_refuses_varying_level(tmp_path):
+    print("refusing a level column that is not constant")
+    write_clock(tmp_path / "clkgen_mc.txt", constants={"turn_on": 0.9})
+    time, columns = wave.read(tmp_path / "clkgen_mc.txt", ["run"] + clock.GATES + ["turn_on"])
+    columns["turn_on"] = 0.9 + 0.1 * time / time[-1]
+    wave.write(tmp_path / "clkgen_mc.txt", time, columns)
+    check_refusal(run_module(tmp_path, "--files", "clkgen_mc.txt", "--threshold-column", "turn_on"),
+                  "column 'turn_on' is not constant")
+
+
+def test_refuses_level_outside_swing(tmp_path):
+    print("refusing a level above every gate")
+    write_clock(tmp_path / "clkgen_mc.txt", constants={"turn_on": 2.5})
+    check_refusal(run_module(tmp_path, "--files", "clkgen_mc.txt", "--threshold-column", "turn_on"),
+                  "threshold 2.5000 V lies outside the gate swing")
+
+
+@pytest.mark.parametrize("levels", [(0.9, 1.0), (1.0, 0.9)])
+def test_refuses_disagreeing_levels(tmp_path, levels):
+    print(f"refusing two files whose levels are {levels[0]} and {levels[1]} V")
+    for index, level in enumerate(levels, 1):
+        write_clock(tmp_path / f"clkgen_{index}.txt", constants={"turn_on": level})
+    check_refusal(run_module(tmp_path, "--threshold-column", "turn_on"), "the files disagree on the threshold")
+
+
+def test_refuses_both_thresholds(tmp_path):
+    print("refusing a fixed threshold together with a level column")
+    write_clock(tmp_path / "clkgen_1.txt", constants={"turn_on": 0.9})
+    check_refusal(run_module(tmp_path, "--threshold", "0.75", "--threshold-column", "turn_on"),
+                  "give --threshold or --threshold-column, not both")
+
+
+def test_refuses_zero_periods(tmp_path):
+    print("refusing a period count of 0")
+    write_clock(tmp_path / "clkgen_1.txt")
+    check_refusal(run_module(tmp_path, "--periods", "0"), "--periods must be at least 1, not 0")
