@@ -1,0 +1,56 @@
+# Gate load of the drawn core
+
+## Failure
+
+On the extracted core the switch gates fall and rise too slowly at the slow
+corners. The clkgen bench gives, with the committed clkgen and drv:
+
+| Corner | gate_fall (≤ 80 ps) | gate_rise (≤ 150 ps) |
+|---|---|---|
+| ss_hot | 98.2 ps | 173.8 ps |
+| ff_hot | 74.1 ps | 125.4 ps |
+
+On the schematic bank of 200 µm the same drivers gave 73 ps and 132 ps at
+their slowest corners.
+
+## Cause
+
+Each switch is now 240 µm, and the drawn bank and driver add wiring to each
+gate net beyond the 25 fF that the bench keeps for the route from driver to
+bank. Magic puts 71 to 81 fF on each gate net of the bank (`signoff extract
+signoff/swbank.toml swbank`, 48 fingers):
+
+| Gate net to | G1 | G2 |
+|---|---|---|
+| VSS (ring, shields, substrate) | 31.4 fF | 39.3 fF |
+| node A (risers past the strap) | 18.0 fF | 17.0 fF |
+| other gate buses | 14.2 fF | 17.4 fF |
+| own baseband bus | 7.4 fF | 6.9 fF |
+
+The driver adds 25 fF on its output (`signoff extract signoff/drv.toml drv`).
+Spacing the gate buses 2.4 µm apart instead of 1.2 µm gave 66 to 86 fF, so
+the shields are not the main share, and the spacing stays.
+
+## Attempts
+
+| Attempt | Driver (last stage pfet_01v8_hvt and nfet, first stage) | gate_fall at ss_hot | gate_rise at ss_hot | power_320 at tt |
+|---|---|---|---|---|
+| 1, committed | 64 µm and 36 µm, first stage 10 µm and 4 µm | 98.2 ps | 173.8 ps | 5.80 mW |
+| 2 | 72 µm and 40 µm, first stage 10 µm and 3.6 µm, retimed clkgen | 103.9 ps | 171.3 ps | not run |
+| 3 | 100 µm and 56 µm, first stage 14 µm and 5 µm, retimed clkgen | 89.5 ps | 139.6 ps | 6.95 mW |
+
+Every figure is from the extracted bank and driver, with every other block on
+its schematic. A driver strong enough for an 80 ps fall at ss_hot would take
+power_320 further past its 6 mW limit, because every driver's own input and
+drain capacitance switches at 320 MHz beside the gate it drives. The rows
+gate_fall and gate_rise stay open and are listed in `signoff/pending`. The
+lever left is the gate wiring itself (a bank with its gate contacts on both
+ends of each finger and shorter risers), weighed against power_320.
+
+## Runs
+
+| Figure | Command |
+|---|---|
+| attempt 1 | `signoff sim signoff/meinpathfilter.toml clkgen --corner C` and `... f320 --corner tt`, commit 6b01a7c |
+| attempts 2 and 3 | the same commands in a copy with the retimed clkgen and each driver, its `layout/drv.py` sizes changed to match (drv signed off with `signoff run signoff/drv.toml` in attempt 2) |
+| gate wiring | `signoff extract signoff/swbank.toml swbank`, capacitors summed by net |
