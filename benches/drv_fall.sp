@@ -2,7 +2,8 @@
 
 * A kit inverter drives the driver's input, about as strongly as the clock
 * generator's phase output, with the phase wire's 40 fF. One switch of the
-* bank, its source and drain at VB, and 25 fF of gate wire load the output.
+* bank as drawn (switch 2), its source and drain at VB, and 25 fF of gate
+* wire load the output.
 VDD vdd 0 {vdd}
 VB vb 0 0.3
 VA a 0 pwl(0 0 1n 0 1.05n {vdd} 3n {vdd} 3.05n 0)
@@ -10,7 +11,7 @@ VA a 0 pwl(0 0 1n 0 1.05n {vdd} 3n {vdd} 3.05n 0)
 XINV a 0 0 vdd vdd in sky130_fd_sc_hd__inv_4
 CPH in 0 40f
 XD in out vdd 0 drv
-XSW vb out vb 0 sky130_fd_pr__nfet_01v8 l=0.15 w=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
+XSW vb out vb 0 sky130_fd_pr__nfet_01v8 l=0.15 w=240 nf=48 ad=75.6 as=157.2 pd=270.24 ps=302.88
 CG out 0 25f
 
 .control
