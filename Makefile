@@ -2,6 +2,7 @@
 
 PYTHON ?= python3
 CONFIG := signoff/meinpathfilter.toml
+SIGNOFF_OUT ?= build/signoff/meinpathfilter
 
 .PHONY: all deps build test main signoff sweep datasheet clean
 
@@ -39,10 +40,11 @@ signoff: build
 
 # Datasheet table and plots from the last sign-off run
 datasheet: deps
-	$(PYTHON) scripts/datasheet.py build/signoff/meinpathfilter/spec/values.csv \
-		--run "signoff run signoff/meinpathfilter.toml (swbank and drv extracted, every other block schematic), as .ci/run makes it"
-	$(PYTHON) scripts/plot_datasheet.py --clkgen build/signoff/meinpathfilter/spec/clkgen/tt \
-		--filter build/signoff/meinpathfilter/spec/f320/tt --out doc/plots
+	$(PYTHON) scripts/datasheet.py $(SIGNOFF_OUT)/spec/values.csv \
+		--run "signoff run signoff/meinpathfilter.toml (swbank and drv extracted, every other block schematic), as .ci/run makes it" \
+		--source "extracted swbank and drv"
+	$(PYTHON) scripts/plot_datasheet.py --clkgen $(SIGNOFF_OUT)/spec/clkgen/tt \
+		--filter $(SIGNOFF_OUT)/spec/f320/tt --label "extracted swbank and drv, tt" --out doc/plots
 
 clean:
 	rm -rf build

@@ -33,6 +33,7 @@ def main():
     parser.add_argument("--config", nargs="+", default=["signoff/meinpathfilter.limits.toml", "signoff/meinpathfilter.toml"])
     parser.add_argument("--run", required=True, help="words naming the run, for the table's caption")
     parser.add_argument("--out", type=Path, default=Path("doc/datasheet.md"))
+    parser.add_argument("--source", help="words for the From column, where the run mixes drawn and schematic cells")
     options = parser.parse_args()
 
     if not options.values.exists():
@@ -43,7 +44,13 @@ def main():
     with open(options.values) as handle:
         for record in csv.DictReader(handle):
             corner = record["where"].split()[0]
-            figures[(record["row"], corner)] = record["value"]
+            key = (record["row"], corner)
+            # keep the worst of a row's mismatch samples
+            if key in figures and "sample" in record["where"]:
+                row = rows.get(record["row"], {})
+                pick = max if "max" in row else min
+                record["value"] = str(pick(float(figures[key]), float(record["value"])))
+            figures[key] = record["value"]
             netlists[record["row"]] = record.get("netlist", "")
     print(f"datasheet: {len(figures)} figures from {options.values}")
 
@@ -60,7 +67,7 @@ def main():
             except (TypeError, ValueError):
                 cells.append(value or "not run")
         unit = row.get("unit", "")
-        lines.append(f"| {name} | {row.get('about', '')} | {bound(row)} {unit} | " + " | ".join(cells) + f" | {netlists[name]} |")
+        lines.append(f"| {name} | {row.get('about', '')} | {bound(row)} {unit} | " + " | ".join(cells) + f" | {options.source or netlists[name]} |")
 
     text = [
         "# meinpathfilter datasheet",

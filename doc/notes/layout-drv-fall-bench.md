@@ -21,3 +21,9 @@ without junction areas.
 The bench measures inside its control block against 10 and 90 % of the
 supply, and `signoff/drv.toml` includes nothing, so the extracted inverter is
 used. The bench then gave 57.8 ps at tt and 73.7 ps at ss_hot.
+Those figures are with a 200 µm switch. With the drawn 240 µm switch
+(48 fingers, the drain and source areas of switch 2) the bench gives
+79.0 ps at ss_hot (`signoff sim signoff/drv.toml drv_fall --corner ss_hot`,
+extracted driver), 1 ps inside the 80 ps limit. The whole-macro clkgen bench
+misses the same limit at ss_hot, because the drawn bank adds its own gate
+wiring (note "Gate load of the drawn core").

@@ -3,15 +3,19 @@
 ## Failure
 
 On the extracted core the switch gates fall and rise too slowly at the slow
-corners. The clkgen bench gives, with the committed clkgen and drv:
+corners. The clkgen bench gives, with the committed clkgen and drv, in the
+sign-off run of `.ci/run` at commit 2aec85c and on the schematic of the same
+commit (`signoff sim ... clkgen --corner C --schematic`):
 
-| Corner | gate_fall (≤ 80 ps) | gate_rise (≤ 150 ps) |
-|---|---|---|
-| ss_hot | 98.2 ps | 173.8 ps |
-| ff_hot | 74.1 ps | 125.4 ps |
+| Corner | gate_fall (≤ 80 ps), extracted | schematic | gate_rise (≤ 150 ps), extracted | schematic |
+|---|---|---|---|---|
+| tt | 78.9 ps | 66.4 ps | 138.7 ps | 115.7 ps |
+| ss_cold | 88.5 ps | 70.0 ps | 188.7 ps | 146.9 ps |
+| ss_hot | 98.2 ps | 78.8 ps | 173.8 ps | 142.2 ps |
+| ff_hot | 74.1 ps | 61.1 ps | 125.4 ps | 104.1 ps |
 
-On the schematic bank of 200 µm the same drivers gave 73 ps and 132 ps at
-their slowest corners.
+The schematic meets both rows at every corner, with the 25 fF of gate wire
+that the bench places.
 
 ## Cause
 
