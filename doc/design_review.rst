@@ -185,10 +185,12 @@ Third review
      - A phase retimed in a TSPC flop rises two stages after the clock and
        falls one stage after it, so the gap spreads with the corner as the
        decoded first cut did (-11 ps at ff_hot to 56 ps at ss_cold).
-     - Each phase is retimed by a static master-slave flop whose rising and
-       falling outputs pass the same stages, clocked on the ring's own
-       CLK4X edge, so the decode has a whole period. Only the driver's last
-       stage is skewed.
+     - Open. A clock generator that retimes each phase in a static
+       master-slave flop on the ring's own CLK4X edge, with the skew in the
+       driver's last stage alone, was simulated and still spread the gap
+       from 5 to 73 ps on the extracted core (note "Retimed phases on the
+       extracted core"), so the first-cut decoder stays and both gap rows
+       are listed in ``signoff/pending``.
      - clkgen at every corner and at the three crossings, clkgen_mc
    * - R18
      - serious
@@ -237,6 +239,7 @@ Third review
      - minor
      - The pd bench watched a fixed list of clock generator nodes, so new
        retiming nodes would go unwatched in power-down.
-     - Every storage node of the retimed clock generator is saved and
-       judged by the pd bench.
+     - The pd bench saves and judges every storage node of the committed
+       clock generator, and a rebuilt one must bring its own nodes into
+       that list.
      - pd (pd_nodes)

@@ -38,9 +38,9 @@ fewer than two rows, or a column that the module needs is absent.
 
 | Command | Reads | Prints |
 |---|---|---|
-| `python3 -m meas.filter --fc F --offset D --window W [--power] [--file filter.txt]` | `vemf`, `vout`, and with `--power` also `vdd` and `idd` | `il_db`, `rej_lo_db` and `rej_hi_db` when D > 0, `power_mw` with `--power` |
+| `python3 -m meas.filter --fc F --offset D --window W [--power] [--offsets D1,D2] [--file filter.txt]` | `vemf`, `vout`, and with `--power` also `vdd` and `idd` | `il_db`, `rej_lo_db` and `rej_hi_db` when D > 0, `power_mw` with `--power`, and with `--offsets` the gain at fc −/+ each offset relative to fc |
 | `python3 -m meas.wake --fc F --t-enable T0 [--file wake.txt]` | `vout` | `wake_us` |
-| `python3 -m meas.clock [--threshold 0.75] [--files 'clkgen_*.txt']` | `run`, `g1` to `g8` in every matching file | `first_phase`, `width1_ps` to `width4_ps`, `width_spread_ps`, `gap12_ps`, `gap23_ps`, `gap34_ps`, `gap41_ps`, `gap_min_ps`, `gap_max_ps`, `rise_ps`, `fall_ps` |
+| `python3 -m meas.clock [--threshold 0.75 \| --threshold-column NAME] [--periods 8] [--files 'clkgen_*.txt']` | `run`, `g1` to `g8` in every matching file, and the threshold from a constant column with `--threshold-column` | `first_phase`, `width1_ps` to `width4_ps`, `width_spread_ps`, `gap12_ps`, `gap23_ps`, `gap34_ps`, `gap41_ps`, `gap_min_ps`, `gap_max_ps`, `rise_ps`, `fall_ps` |
 | `python3 -m meas.pd [--files 'pd_*.txt'] [--last 10e-6]` | `vdd`, `idd` and every `n_*` column in every matching file | `idd_ua`, `node_rail_mv`, and a `#` line that names the worst node |
 
 File names and patterns are taken inside `$SIGNOFF_DIR`. A pattern that matches
