@@ -89,28 +89,28 @@ XN26 VSS q4 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2
 * ring output, one TSPC stage after the ring clock, and ends on a rising one,
 * two stages after it. The pfet stack is sized slow enough to take up that
 * stage, so adjacent phases meet with a small gap at the switch gates.
-XP14 phase1_supply enable_n VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=18 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74 $ a header for each phase keeps the four rises alike
+XP14 phase1_supply enable_n VDD VDD sky130_fd_pr__pfet_01v8_hvt l=0.15 w=18 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74 $ a header for each phase keeps the four rises alike, high threshold for power-down leakage and a later rise at ff
 XP6 phase1_stack q1 phase1_supply VDD sky130_fd_pr__pfet_01v8 l=0.15 w=8.5 nf=2 ad=1.2325 as=2.465 pd=9.08 ps=18.16 $ stacked pair, two driver inputs and 40 fF of wire
 XP7 PH1 q4 phase1_stack VDD sky130_fd_pr__pfet_01v8 l=0.15 w=8.5 nf=2 ad=1.2325 as=2.465 pd=9.08 ps=18.16 $ as XP6, the starting input next to the output
 XN5 PH1 q1 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ ends the phase
 XN6 PH1 q4 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XN5
 XN7 PH1 enable_n VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls an open phase low within a gate delay of run falling
 
-XP15 phase2_supply enable_n VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=18 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74 $ as XP14
+XP15 phase2_supply enable_n VDD VDD sky130_fd_pr__pfet_01v8_hvt l=0.15 w=18 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74 $ as XP14
 XP8 phase2_stack q4 phase2_supply VDD sky130_fd_pr__pfet_01v8 l=0.15 w=8.5 nf=2 ad=1.2325 as=2.465 pd=9.08 ps=18.16 $ as XP6
 XP9 PH2 q3 phase2_stack VDD sky130_fd_pr__pfet_01v8 l=0.15 w=8.5 nf=2 ad=1.2325 as=2.465 pd=9.08 ps=18.16 $ as XP7
 XN8 PH2 q4 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XN5
 XN9 PH2 q3 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XN5
 XN10 PH2 enable_n VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XN7
 
-XP16 phase3_supply enable_n VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=18 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74 $ as XP14
+XP16 phase3_supply enable_n VDD VDD sky130_fd_pr__pfet_01v8_hvt l=0.15 w=18 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74 $ as XP14
 XP10 phase3_stack q3 phase3_supply VDD sky130_fd_pr__pfet_01v8 l=0.15 w=8.5 nf=2 ad=1.2325 as=2.465 pd=9.08 ps=18.16 $ as XP6
 XP11 PH3 q2 phase3_stack VDD sky130_fd_pr__pfet_01v8 l=0.15 w=8.5 nf=2 ad=1.2325 as=2.465 pd=9.08 ps=18.16 $ as XP7
 XN11 PH3 q3 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XN5
 XN12 PH3 q2 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XN5
 XN13 PH3 enable_n VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XN7
 
-XP17 phase4_supply enable4_n VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=18 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74 $ as XP14
+XP17 phase4_supply enable4_n VDD VDD sky130_fd_pr__pfet_01v8_hvt l=0.15 w=18 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74 $ as XP14
 XP12 phase4_stack q2 phase4_supply VDD sky130_fd_pr__pfet_01v8 l=0.15 w=8.5 nf=2 ad=1.2325 as=2.465 pd=9.08 ps=18.16 $ as XP6
 XP13 PH4 q1 phase4_stack VDD sky130_fd_pr__pfet_01v8 l=0.15 w=8.5 nf=2 ad=1.2325 as=2.465 pd=9.08 ps=18.16 $ as XP7
 XN14 PH4 q2 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XN5
