@@ -57,40 +57,41 @@ signed off by `signoff/swbank.toml` and `signoff/drv.toml`.
 ## Results
 
 The extracted figures come from `signoff run signoff/meinpathfilter.toml` in
-the `.ci/run` of commit 2aec85c (a fresh clone with an empty HOME, SIGNOFF
-OPEN, 12 minutes of wall time on 8 cores). They run the drawn switch banks and
-drivers from their extracted netlists, with the bank's generated wire
-resistance, and every other block on its schematic. The schematic figures
-come from `signoff sim signoff/meinpathfilter.toml BENCH --corner C
---schematic` on the same commit, where the switch gates carry no wiring.
-`make datasheet` writes every extracted figure at every corner to
-`doc/datasheet.md`. The worst corner is the one farthest from the limit, and
-the margin is the distance from the limit at that corner, negative where it
-is missed. The last two rows are the drawn cells' own rows, from
-`signoff/swbank.toml` and `signoff/drv.toml` in the same CI run.
+the `.ci/run` of commit 494fbb8 (a fresh clone with an empty HOME, SIGNOFF
+OPEN, 16 minutes of wall time on 8 cores beside other runs). They run the
+drawn switch banks and drivers from their extracted netlists, with the
+bank's generated wire resistance, and every other block on its schematic.
+The schematic figures come from `signoff sim signoff/meinpathfilter.toml
+BENCH --corner C --schematic` on the same commit, where the switch gates
+carry no wiring. `make datasheet` writes every extracted figure at every
+corner to `doc/datasheet.md`. The worst corner is the one nearest to or
+farthest past the limit, and the margin is the distance from the limit
+there, negative where it is missed. The last two rows are the drawn cells'
+own rows, from `signoff/swbank.toml` and `signoff/drv.toml` in the same CI
+run.
 
 | Row | Figure (bench) | Limit | Schematic, worst | Extracted, tt | Extracted, worst | Margin | Status |
 |---|---|---|---|---|---|---|---|
-| il_100 | insertion loss at 100 MHz (f100) | ≤ 4 dB | 2.95 dB, ff_hot | 2.76 dB | 2.98 dB, ff_hot | 1.02 dB | met |
-| il_320 | insertion loss at 320 MHz (f320) | ≤ 4 dB | 3.48 dB, ff_hot | 3.18 dB | 3.51 dB, ff_hot | 0.49 dB | met |
-| rej_100_lo | rejection 50 MHz below 100 MHz (f100) | ≥ 18 dB | 20.23 dB, ss_hot | 24.45 dB | 19.93 dB, ss_hot | 1.93 dB | met |
-| rej_100_hi | rejection 50 MHz above 100 MHz (f100) | ≥ 18 dB | 18.76 dB, ss_hot | 22.62 dB | 18.42 dB, ss_hot | 0.42 dB | met |
-| rej_320_lo | rejection 50 MHz below 320 MHz (f320) | ≥ 18 dB | 20.18 dB, ss_hot | 25.00 dB | 18.96 dB, ss_hot | 0.96 dB | met |
-| rej_320_hi | rejection 50 MHz above 320 MHz (f320) | ≥ 18 dB | 21.84 dB, ss_hot | 26.48 dB | 20.68 dB, ss_hot | 2.68 dB | met |
-| function_tt, function | insertion loss at 180 MHz (f180) | ≤ 4 dB | not run | 2.41 dB | 2.50 dB, ff_hot | 1.50 dB | met |
-| power_320 | supply power at 320 MHz (f320) | ≤ 6 mW | 4.79 mW, tt | 5.81 mW | tt only | 0.19 mW | met |
+| il_100 | insertion loss at 100 MHz (f100) | ≤ 4 dB | 2.90 dB, ff_hot | 2.74 dB | 2.92 dB, ff_hot | 1.08 dB | met |
+| il_320 | insertion loss at 320 MHz (f320) | ≤ 4 dB | 3.19 dB, ff_hot | 3.10 dB | 3.20 dB, ff_hot | 0.80 dB | met |
+| rej_100_lo | rejection 50 MHz below 100 MHz (f100) | ≥ 18 dB | 20.09 dB, ss_hot | 24.34 dB | 19.81 dB, ss_hot | 1.81 dB | met |
+| rej_100_hi | rejection 50 MHz above 100 MHz (f100) | ≥ 18 dB | 18.62 dB, ss_hot | 22.52 dB | 18.27 dB, ss_hot | 0.27 dB | met |
+| rej_320_lo | rejection 50 MHz below 320 MHz (f320) | ≥ 18 dB | 19.76 dB, ss_hot | 24.77 dB | 18.45 dB, ss_hot | 0.45 dB | met |
+| rej_320_hi | rejection 50 MHz above 320 MHz (f320) | ≥ 18 dB | 21.35 dB, ss_hot | 26.14 dB | 20.14 dB, ss_hot | 2.14 dB | met |
+| function_tt, function | insertion loss at 180 MHz (f180) | ≤ 4 dB | not run | 2.37 dB | 2.38 dB, ff_hot | 1.62 dB | met |
+| power_320 | supply power at 320 MHz (f320) | ≤ 6 mW | 4.79 mW, tt | 5.80 mW | tt only | 0.20 mW | met |
 | wake_100 | wake-up at 100 MHz (wake) | ≤ 1 µs | not run | 0.16 µs | 0.17 µs, ss_cold | 0.83 µs | met |
-| pd_current | power-down current (pd) | ≤ 4 µA | not run | ff_hot only | 2.38 µA, ff_hot | 1.62 µA | met |
+| pd_current | power-down current (pd) | ≤ 4 µA | not run | ff_hot only | 2.15 µA, ff_hot | 1.85 µA | met |
 | divider_start | first phase to rise (clkgen) | 1 | 1 at every corner | 1 | 1 at every corner | | met |
-| il_434 (stretch) | insertion loss at 434 MHz (f434) | ≤ 5 dB | not run | 4.16 dB | 4.60 dB, ff_hot | 0.40 dB | met |
-| gate_gap_min | smallest gap between switch gates at 0.75 V (clkgen) | ≥ 0 ps | −11.98 ps, ff_hot | 20.08 ps | −6.55 ps, ff_hot | −6.55 ps | open |
-| gate_gap_max | largest gap between switch gates at 0.75 V (clkgen) | ≤ 25 ps | 58.62 ps, ss_cold | 24.32 ps | 76.99 ps, ss_cold | −51.99 ps | open |
-| gate_gap_mismatch_min | smallest gap at the switch's turn-on level, 20 samples (clkgen_mc) | ≥ 0 ps | not run | ff_hot only | 10.09 ps, ff_hot | 10.09 ps | met |
-| gate_gap_mismatch_max | largest gap at the switch's turn-on level, 20 samples (clkgen_mc) | ≤ 25 ps | not run | ss_cold only | 157.5 ps, ss_cold | −132.5 ps | open |
-| gate_fall | switch-gate fall, 10 to 90 % (clkgen) | ≤ 80 ps | 78.75 ps, ss_hot | 78.92 ps | 98.24 ps, ss_hot | −18.24 ps | open |
-| gate_rise | switch-gate rise, 10 to 90 % (clkgen) | ≤ 150 ps | 146.87 ps, ss_cold | 138.70 ps | 188.73 ps, ss_cold | −38.73 ps | open |
+| il_434 (stretch) | insertion loss at 434 MHz (f434) | ≤ 5 dB | not run | 4.06 dB | 4.06 dB, tt | 0.94 dB | met |
+| gate_gap_min | smallest gap between switch gates at 0.75 V (clkgen) | ≥ 0 ps | 10.70 ps, ff_hot | 26.61 ps | 17.50 ps, ff_hot | 17.50 ps | met |
+| gate_gap_max | largest gap between switch gates at 0.75 V (clkgen) | ≤ 25 ps | 72.73 ps, ss_cold | 31.01 ps | 92.12 ps, ss_cold | −67.12 ps | open |
+| gate_gap_mismatch_min | smallest gap at the switch's turn-on level, 20 samples (clkgen_mc) | ≥ 0 ps | not run | ff_hot only | 36.12 ps, ff_hot | 36.12 ps | met |
+| gate_gap_mismatch_max | largest gap at the switch's turn-on level, 20 samples (clkgen_mc) | ≤ 25 ps | not run | ss_cold only | 171.4 ps, ss_cold | −146.4 ps | open |
+| gate_fall | switch-gate fall, 10 to 90 % (clkgen) | ≤ 80 ps | 80.17 ps, ss_hot | 78.78 ps | 98.21 ps, ss_hot | −18.21 ps | open |
+| gate_rise | switch-gate rise, 10 to 90 % (clkgen) | ≤ 150 ps | 147.05 ps, ss_cold | 141.34 ps | 187.29 ps, ss_cold | −37.29 ps | open |
 | pd_nodes | worst clkgen node from its rail in power-down (pd) | ≤ 50 mV | not run | 0.001 mV | 0.24 mV, ff_hot | 49.76 mV | met |
-| pd_leak_budget | drivers and clkgen leakage in power-down (leak) | ≤ 0.8 µA | not run | ff_hot only | 0.98 µA, ff_hot | −0.18 µA | open |
+| pd_leak_budget | drivers and clkgen leakage in power-down (leak) | ≤ 0.8 µA | not run | ff_hot only | 0.75 µA, ff_hot | 0.05 µA | met |
 | swbank `ron` | one switch at VB, gate at VDD, with its wires (swbank_ron) | ≤ 7 Ω | not run | 4.60 Ω | 7.30 Ω, ss_hot | −0.30 Ω | open |
 | drv `gate_fall` | one driver on one drawn switch (drv_fall) | ≤ 80 ps | not run | 61.8 ps | 79.0 ps, ss_hot | 1.0 ps | met |
 
@@ -104,7 +105,8 @@ sequencer's own benches. Those, and every open row above, are listed with
 their reasons in `signoff/pending`.
 
 `doc/crossings.md` gives each block at three crossings of the ranges on the
-extracted core, and `doc/offcentre.csv` the gains at fc −/+ 4 and 8 MHz.
+extracted core, and `doc/offcentre.csv` the gains at fc −/+ 4 and 8 MHz
+(commit 0069b1b, before the high-threshold phase headers).
 
 ## Getting started
 

@@ -4,7 +4,7 @@
 
 Each block's shortest bench is run once at the crossings of the specification's ranges,
 which sign-off does not run. Every figure is from the extracted swbank and drv with every
-other block on its schematic of commit 212a253, and is judged against the limit of its row
+other block on its schematic of commit 494fbb8, and is judged against the limit of its row
 in the specification. A row that the specification sets at one corner is still shown
 against its limit, and is marked as such.
 
@@ -19,53 +19,53 @@ against its limit, and is marked as such.
 | Bench | Crossing | Row | Figure | Limit | Status | Note |
 |---|---|---|---|---|---|---|
 | clkgen | ff_low_hot | divider_start | 1 | = 1 | met | the gate rows are listed in signoff/pending; Magic capacitance does not follow the cap corner, so ss_hot_low_rc repeats ss_hot |
-| clkgen | ff_low_hot | gate_gap_min | 26.7 ps | ≥ 0 ps | met | the gate rows are listed in signoff/pending; Magic capacitance does not follow the cap corner, so ss_hot_low_rc repeats ss_hot |
-| clkgen | ff_low_hot | gate_gap_max | 32.1 ps | ≤ 25 ps | missed by 7.1 ps | the gate rows are listed in signoff/pending; Magic capacitance does not follow the cap corner, so ss_hot_low_rc repeats ss_hot |
-| clkgen | ff_low_hot | gate_rise | 158.3 ps | ≤ 150 ps | missed by 8.27 ps | the gate rows are listed in signoff/pending; Magic capacitance does not follow the cap corner, so ss_hot_low_rc repeats ss_hot |
-| clkgen | ff_low_hot | gate_fall | 90.63 ps | ≤ 80 ps | missed by 10.6 ps | the gate rows are listed in signoff/pending; Magic capacitance does not follow the cap corner, so ss_hot_low_rc repeats ss_hot |
+| clkgen | ff_low_hot | gate_gap_min | 68.08 ps | ≥ 0 ps | met | the gate rows are listed in signoff/pending; Magic capacitance does not follow the cap corner, so ss_hot_low_rc repeats ss_hot |
+| clkgen | ff_low_hot | gate_gap_max | 77.64 ps | ≤ 25 ps | missed by 52.6 ps | the gate rows are listed in signoff/pending; Magic capacitance does not follow the cap corner, so ss_hot_low_rc repeats ss_hot |
+| clkgen | ff_low_hot | gate_rise | 158.7 ps | ≤ 150 ps | missed by 8.73 ps | the gate rows are listed in signoff/pending; Magic capacitance does not follow the cap corner, so ss_hot_low_rc repeats ss_hot |
+| clkgen | ff_low_hot | gate_fall | 91.47 ps | ≤ 80 ps | missed by 11.5 ps | the gate rows are listed in signoff/pending; Magic capacitance does not follow the cap corner, so ss_hot_low_rc repeats ss_hot |
 | clkgen | ss_hot_low_rc | divider_start | 1 | = 1 | met | the gate rows are listed in signoff/pending; Magic capacitance does not follow the cap corner, so ss_hot_low_rc repeats ss_hot |
-| clkgen | ss_hot_low_rc | gate_gap_min | 39.75 ps | ≥ 0 ps | met | the gate rows are listed in signoff/pending; Magic capacitance does not follow the cap corner, so ss_hot_low_rc repeats ss_hot |
-| clkgen | ss_hot_low_rc | gate_gap_max | 51.61 ps | ≤ 25 ps | missed by 26.6 ps | the gate rows are listed in signoff/pending; Magic capacitance does not follow the cap corner, so ss_hot_low_rc repeats ss_hot |
-| clkgen | ss_hot_low_rc | gate_rise | 173.8 ps | ≤ 150 ps | missed by 23.8 ps | the gate rows are listed in signoff/pending; Magic capacitance does not follow the cap corner, so ss_hot_low_rc repeats ss_hot |
-| clkgen | ss_hot_low_rc | gate_fall | 98.24 ps | ≤ 80 ps | missed by 18.2 ps | the gate rows are listed in signoff/pending; Magic capacitance does not follow the cap corner, so ss_hot_low_rc repeats ss_hot |
+| clkgen | ss_hot_low_rc | gate_gap_min | 48.73 ps | ≥ 0 ps | met | the gate rows are listed in signoff/pending; Magic capacitance does not follow the cap corner, so ss_hot_low_rc repeats ss_hot |
+| clkgen | ss_hot_low_rc | gate_gap_max | 61.02 ps | ≤ 25 ps | missed by 36 ps | the gate rows are listed in signoff/pending; Magic capacitance does not follow the cap corner, so ss_hot_low_rc repeats ss_hot |
+| clkgen | ss_hot_low_rc | gate_rise | 174.4 ps | ≤ 150 ps | missed by 24.4 ps | the gate rows are listed in signoff/pending; Magic capacitance does not follow the cap corner, so ss_hot_low_rc repeats ss_hot |
+| clkgen | ss_hot_low_rc | gate_fall | 98.21 ps | ≤ 80 ps | missed by 18.2 ps | the gate rows are listed in signoff/pending; Magic capacitance does not follow the cap corner, so ss_hot_low_rc repeats ss_hot |
 | clkgen | ff_hot_high_rc | divider_start | 1 | = 1 | met | the gate rows are listed in signoff/pending; Magic capacitance does not follow the cap corner, so ss_hot_low_rc repeats ss_hot |
-| clkgen | ff_hot_high_rc | gate_gap_min | -6.554 ps | ≥ 0 ps | missed by 6.55 ps | the gate rows are listed in signoff/pending; Magic capacitance does not follow the cap corner, so ss_hot_low_rc repeats ss_hot |
-| clkgen | ff_hot_high_rc | gate_gap_max | -1.609 ps | ≤ 25 ps | met | the gate rows are listed in signoff/pending; Magic capacitance does not follow the cap corner, so ss_hot_low_rc repeats ss_hot |
-| clkgen | ff_hot_high_rc | gate_rise | 125.4 ps | ≤ 150 ps | met | the gate rows are listed in signoff/pending; Magic capacitance does not follow the cap corner, so ss_hot_low_rc repeats ss_hot |
-| clkgen | ff_hot_high_rc | gate_fall | 74.12 ps | ≤ 80 ps | met | the gate rows are listed in signoff/pending; Magic capacitance does not follow the cap corner, so ss_hot_low_rc repeats ss_hot |
-| f100 | ff_low_hot | il_100 | 2.833 dB | ≤ 4 dB | met |  |
-| f100 | ff_low_hot | rej_100_lo | 22.77 dB | ≥ 18 dB | met |  |
-| f100 | ff_low_hot | rej_100_hi | 19.45 dB | ≥ 18 dB | met |  |
-| f100 | ss_hot_low_rc | il_100 | 2.772 dB | ≤ 4 dB | met |  |
-| f100 | ss_hot_low_rc | rej_100_lo | 22 dB | ≥ 18 dB | met |  |
-| f100 | ss_hot_low_rc | rej_100_hi | 18.57 dB | ≥ 18 dB | met |  |
-| f100 | ff_hot_high_rc | il_100 | 2.607 dB | ≤ 4 dB | met |  |
-| f100 | ff_hot_high_rc | rej_100_lo | 22.69 dB | ≥ 18 dB | met |  |
-| f100 | ff_hot_high_rc | rej_100_hi | 21.78 dB | ≥ 18 dB | met |  |
-| f320 | ff_low_hot | il_320 | 2.921 dB | ≤ 4 dB | met | power_320 is judged at tt, 5.80 mW |
-| f320 | ff_low_hot | rej_320_lo | 21.82 dB | ≥ 18 dB | met | power_320 is judged at tt, 5.80 mW |
-| f320 | ff_low_hot | rej_320_hi | 23.36 dB | ≥ 18 dB | met | power_320 is judged at tt, 5.80 mW |
-| f320 | ff_low_hot | power_320 | 4.8 mW | ≤ 6 mW | met | row judged at tt only; power_320 is judged at tt, 5.80 mW |
-| f320 | ss_hot_low_rc | il_320 | 2.591 dB | ≤ 4 dB | met | power_320 is judged at tt, 5.80 mW |
-| f320 | ss_hot_low_rc | rej_320_lo | 19.74 dB | ≥ 18 dB | met | power_320 is judged at tt, 5.80 mW |
-| f320 | ss_hot_low_rc | rej_320_hi | 21.19 dB | ≥ 18 dB | met | power_320 is judged at tt, 5.80 mW |
-| f320 | ss_hot_low_rc | power_320 | 4.646 mW | ≤ 6 mW | met | row judged at tt only; power_320 is judged at tt, 5.80 mW |
-| f320 | ff_hot_high_rc | il_320 | 3.579 dB | ≤ 4 dB | met | power_320 is judged at tt, 5.80 mW |
-| f320 | ff_hot_high_rc | rej_320_lo | 25.09 dB | ≥ 18 dB | met | power_320 is judged at tt, 5.80 mW |
-| f320 | ff_hot_high_rc | rej_320_hi | 26.83 dB | ≥ 18 dB | met | power_320 is judged at tt, 5.80 mW |
-| f320 | ff_hot_high_rc | power_320 | 7.504 mW | ≤ 6 mW | missed by 1.5 mW | row judged at tt only; power_320 is judged at tt, 5.80 mW |
-| wake | ff_low_hot | wake_100 | 0.14 us | ≤ 1 us | met |  |
+| clkgen | ff_hot_high_rc | gate_gap_min | 17.5 ps | ≥ 0 ps | met | the gate rows are listed in signoff/pending; Magic capacitance does not follow the cap corner, so ss_hot_low_rc repeats ss_hot |
+| clkgen | ff_hot_high_rc | gate_gap_max | 22.93 ps | ≤ 25 ps | met | the gate rows are listed in signoff/pending; Magic capacitance does not follow the cap corner, so ss_hot_low_rc repeats ss_hot |
+| clkgen | ff_hot_high_rc | gate_rise | 129.2 ps | ≤ 150 ps | met | the gate rows are listed in signoff/pending; Magic capacitance does not follow the cap corner, so ss_hot_low_rc repeats ss_hot |
+| clkgen | ff_hot_high_rc | gate_fall | 74.02 ps | ≤ 80 ps | met | the gate rows are listed in signoff/pending; Magic capacitance does not follow the cap corner, so ss_hot_low_rc repeats ss_hot |
+| f100 | ff_low_hot | il_100 | 2.74 dB | ≤ 4 dB | met |  |
+| f100 | ff_low_hot | rej_100_lo | 22.03 dB | ≥ 18 dB | met |  |
+| f100 | ff_low_hot | rej_100_hi | 18.69 dB | ≥ 18 dB | met |  |
+| f100 | ss_hot_low_rc | il_100 | 2.756 dB | ≤ 4 dB | met |  |
+| f100 | ss_hot_low_rc | rej_100_lo | 21.87 dB | ≥ 18 dB | met |  |
+| f100 | ss_hot_low_rc | rej_100_hi | 18.43 dB | ≥ 18 dB | met |  |
+| f100 | ff_hot_high_rc | il_100 | 2.55 dB | ≤ 4 dB | met |  |
+| f100 | ff_hot_high_rc | rej_100_lo | 22.32 dB | ≥ 18 dB | met |  |
+| f100 | ff_hot_high_rc | rej_100_hi | 21.42 dB | ≥ 18 dB | met |  |
+| f320 | ff_low_hot | il_320 | 2.569 dB | ≤ 4 dB | met | power_320 is judged at tt |
+| f320 | ff_low_hot | rej_320_lo | 19.39 dB | ≥ 18 dB | met | power_320 is judged at tt |
+| f320 | ff_low_hot | rej_320_hi | 20.97 dB | ≥ 18 dB | met | power_320 is judged at tt |
+| f320 | ff_low_hot | power_320 | 4.794 mW | ≤ 6 mW | met | row judged at tt only; power_320 is judged at tt |
+| f320 | ss_hot_low_rc | il_320 | 2.517 dB | ≤ 4 dB | met | power_320 is judged at tt |
+| f320 | ss_hot_low_rc | rej_320_lo | 19.2 dB | ≥ 18 dB | met | power_320 is judged at tt |
+| f320 | ss_hot_low_rc | rej_320_hi | 20.68 dB | ≥ 18 dB | met | power_320 is judged at tt |
+| f320 | ss_hot_low_rc | power_320 | 4.645 mW | ≤ 6 mW | met | row judged at tt only; power_320 is judged at tt |
+| f320 | ff_hot_high_rc | il_320 | 3.284 dB | ≤ 4 dB | met | power_320 is judged at tt |
+| f320 | ff_hot_high_rc | rej_320_lo | 23.81 dB | ≥ 18 dB | met | power_320 is judged at tt |
+| f320 | ff_hot_high_rc | rej_320_hi | 25.6 dB | ≥ 18 dB | met | power_320 is judged at tt |
+| f320 | ff_hot_high_rc | power_320 | 7.52 mW | ≤ 6 mW | missed by 1.52 mW | row judged at tt only; power_320 is judged at tt |
+| wake | ff_low_hot | wake_100 | 0.15 us | ≤ 1 us | met |  |
 | wake | ss_hot_low_rc | wake_100 | 0.15 us | ≤ 1 us | met |  |
 | wake | ff_hot_high_rc | wake_100 | 0.16 us | ≤ 1 us | met |  |
-| pd | ff_low_hot | pd_current | 1.657 uA | ≤ 4 uA | met | row judged at ff_hot only |
+| pd | ff_low_hot | pd_current | 1.524 uA | ≤ 4 uA | met | row judged at ff_hot only |
 | pd | ff_low_hot | pd_nodes | 0.1451 mV | ≤ 50 mV | met |  |
-| pd | ss_hot_low_rc | pd_current | 1.175 uA | ≤ 4 uA | met | row judged at ff_hot only |
+| pd | ss_hot_low_rc | pd_current | 1.173 uA | ≤ 4 uA | met | row judged at ff_hot only |
 | pd | ss_hot_low_rc | pd_nodes | 0.004678 mV | ≤ 50 mV | met |  |
-| pd | ff_hot_high_rc | pd_current | 2.026 uA | ≤ 4 uA | met | row judged at ff_hot only |
+| pd | ff_hot_high_rc | pd_current | 1.796 uA | ≤ 4 uA | met | row judged at ff_hot only |
 | pd | ff_hot_high_rc | pd_nodes | 0.2364 mV | ≤ 50 mV | met |  |
-| leak | ff_low_hot | pd_leak_budget | 0.5179 uA | ≤ 0.8 uA | met | row judged at ff_hot only; pd_leak_budget is listed in signoff/pending |
-| leak | ss_hot_low_rc | pd_leak_budget | 0.01277 uA | ≤ 0.8 uA | met | row judged at ff_hot only; pd_leak_budget is listed in signoff/pending |
-| leak | ff_hot_high_rc | pd_leak_budget | 0.9821 uA | ≤ 0.8 uA | missed by 0.182 uA | row judged at ff_hot only; pd_leak_budget is listed in signoff/pending |
+| leak | ff_low_hot | pd_leak_budget | 0.3857 uA | ≤ 0.8 uA | met | row judged at ff_hot only |
+| leak | ss_hot_low_rc | pd_leak_budget | 0.01036 uA | ≤ 0.8 uA | met | row judged at ff_hot only |
+| leak | ff_hot_high_rc | pd_leak_budget | 0.7523 uA | ≤ 0.8 uA | met | row judged at ff_hot only |
 
 ## Runs
 
@@ -74,21 +74,21 @@ every transient of a bench (nine for clkgen, two for pd).
 
 | Bench | Crossing | Command | Time points | CPU seconds |
 |---|---|---|---|---|
-| clkgen | ff_low_hot | `signoff sim signoff/crossings/crossings.toml clkgen --corner ff_low_hot --out /work/runs/main/crossings/clkgen_ff_low_hot -j 1` | 98718 | 117 |
-| clkgen | ss_hot_low_rc | `signoff sim signoff/crossings/crossings.toml clkgen --corner ss_hot_low_rc --out /work/runs/main/crossings/clkgen_ss_hot_low_rc -j 1` | 98633 | 112 |
-| clkgen | ff_hot_high_rc | `signoff sim signoff/crossings/crossings.toml clkgen --corner ff_hot_high_rc --out /work/runs/main/crossings/clkgen_ff_hot_high_rc -j 1` | 98876 | 115 |
-| f100 | ff_low_hot | `signoff sim signoff/crossings/crossings.toml f100 --corner ff_low_hot --out /work/runs/main/crossings/f100_ff_low_hot -j 1` | 11109 | 70 |
-| f100 | ss_hot_low_rc | `signoff sim signoff/crossings/crossings.toml f100 --corner ss_hot_low_rc --out /work/runs/main/crossings/f100_ss_hot_low_rc -j 1` | 10890 | 63 |
-| f100 | ff_hot_high_rc | `signoff sim signoff/crossings/crossings.toml f100 --corner ff_hot_high_rc --out /work/runs/main/crossings/f100_ff_hot_high_rc -j 1` | 11623 | 68 |
-| f320 | ff_low_hot | `signoff sim signoff/crossings/crossings.toml f320 --corner ff_low_hot --out /work/runs/main/crossings/f320_ff_low_hot -j 1` | 16017 | 100 |
-| f320 | ss_hot_low_rc | `signoff sim signoff/crossings/crossings.toml f320 --corner ss_hot_low_rc --out /work/runs/main/crossings/f320_ss_hot_low_rc -j 1` | 15487 | 88 |
-| f320 | ff_hot_high_rc | `signoff sim signoff/crossings/crossings.toml f320 --corner ff_hot_high_rc --out /work/runs/main/crossings/f320_ff_hot_high_rc -j 1` | 17655 | 100 |
-| wake | ff_low_hot | `signoff sim signoff/crossings/crossings.toml wake --corner ff_low_hot --out /work/runs/main/crossings/wake_ff_low_hot -j 1` | 13150 | 83 |
-| wake | ss_hot_low_rc | `signoff sim signoff/crossings/crossings.toml wake --corner ss_hot_low_rc --out /work/runs/main/crossings/wake_ss_hot_low_rc -j 1` | 12980 | 76 |
-| wake | ff_hot_high_rc | `signoff sim signoff/crossings/crossings.toml wake --corner ff_hot_high_rc --out /work/runs/main/crossings/wake_ff_hot_high_rc -j 1` | 13833 | 83 |
-| pd | ff_low_hot | `signoff sim signoff/crossings/crossings.toml pd --corner ff_low_hot --out /work/runs/main/crossings/pd_ff_low_hot -j 1` | 26429 | 108 |
-| pd | ss_hot_low_rc | `signoff sim signoff/crossings/crossings.toml pd --corner ss_hot_low_rc --out /work/runs/main/crossings/pd_ss_hot_low_rc -j 1` | 26683 | 107 |
-| pd | ff_hot_high_rc | `signoff sim signoff/crossings/crossings.toml pd --corner ff_hot_high_rc --out /work/runs/main/crossings/pd_ff_hot_high_rc -j 1` | 27023 | 111 |
-| leak | ff_low_hot | `signoff sim signoff/crossings/crossings.toml leak --corner ff_low_hot --out /work/runs/main/crossings/leak_ff_low_hot -j 1` | 51 | 3 |
-| leak | ss_hot_low_rc | `signoff sim signoff/crossings/crossings.toml leak --corner ss_hot_low_rc --out /work/runs/main/crossings/leak_ss_hot_low_rc -j 1` | 51 | 3 |
-| leak | ff_hot_high_rc | `signoff sim signoff/crossings/crossings.toml leak --corner ff_hot_high_rc --out /work/runs/main/crossings/leak_ff_hot_high_rc -j 1` | 51 | 3 |
+| clkgen | ff_low_hot | `signoff sim signoff/crossings/crossings.toml clkgen --corner ff_low_hot --out /work/runs/main/crossings2/clkgen_ff_low_hot -j 1` | 98729 | 107 |
+| clkgen | ss_hot_low_rc | `signoff sim signoff/crossings/crossings.toml clkgen --corner ss_hot_low_rc --out /work/runs/main/crossings2/clkgen_ss_hot_low_rc -j 1` | 98617 | 105 |
+| clkgen | ff_hot_high_rc | `signoff sim signoff/crossings/crossings.toml clkgen --corner ff_hot_high_rc --out /work/runs/main/crossings2/clkgen_ff_hot_high_rc -j 1` | 98864 | 102 |
+| f100 | ff_low_hot | `signoff sim signoff/crossings/crossings.toml f100 --corner ff_low_hot --out /work/runs/main/crossings2/f100_ff_low_hot -j 1` | 11191 | 69 |
+| f100 | ss_hot_low_rc | `signoff sim signoff/crossings/crossings.toml f100 --corner ss_hot_low_rc --out /work/runs/main/crossings2/f100_ss_hot_low_rc -j 1` | 10919 | 63 |
+| f100 | ff_hot_high_rc | `signoff sim signoff/crossings/crossings.toml f100 --corner ff_hot_high_rc --out /work/runs/main/crossings2/f100_ff_hot_high_rc -j 1` | 11708 | 72 |
+| f320 | ff_low_hot | `signoff sim signoff/crossings/crossings.toml f320 --corner ff_low_hot --out /work/runs/main/crossings2/f320_ff_low_hot -j 1` | 16017 | 89 |
+| f320 | ss_hot_low_rc | `signoff sim signoff/crossings/crossings.toml f320 --corner ss_hot_low_rc --out /work/runs/main/crossings2/f320_ss_hot_low_rc -j 1` | 15459 | 80 |
+| f320 | ff_hot_high_rc | `signoff sim signoff/crossings/crossings.toml f320 --corner ff_hot_high_rc --out /work/runs/main/crossings2/f320_ff_hot_high_rc -j 1` | 17738 | 99 |
+| wake | ff_low_hot | `signoff sim signoff/crossings/crossings.toml wake --corner ff_low_hot --out /work/runs/main/crossings2/wake_ff_low_hot -j 1` | 13262 | 83 |
+| wake | ss_hot_low_rc | `signoff sim signoff/crossings/crossings.toml wake --corner ss_hot_low_rc --out /work/runs/main/crossings2/wake_ss_hot_low_rc -j 1` | 13002 | 82 |
+| wake | ff_hot_high_rc | `signoff sim signoff/crossings/crossings.toml wake --corner ff_hot_high_rc --out /work/runs/main/crossings2/wake_ff_hot_high_rc -j 1` | 13990 | 100 |
+| pd | ff_low_hot | `signoff sim signoff/crossings/crossings.toml pd --corner ff_low_hot --out /work/runs/main/crossings2/pd_ff_low_hot -j 1` | 27231 | 119 |
+| pd | ss_hot_low_rc | `signoff sim signoff/crossings/crossings.toml pd --corner ss_hot_low_rc --out /work/runs/main/crossings2/pd_ss_hot_low_rc -j 1` | 26803 | 114 |
+| pd | ff_hot_high_rc | `signoff sim signoff/crossings/crossings.toml pd --corner ff_hot_high_rc --out /work/runs/main/crossings2/pd_ff_hot_high_rc -j 1` | 27391 | 110 |
+| leak | ff_low_hot | `signoff sim signoff/crossings/crossings.toml leak --corner ff_low_hot --out /work/runs/main/crossings2/leak_ff_low_hot -j 1` | 51 | 3 |
+| leak | ss_hot_low_rc | `signoff sim signoff/crossings/crossings.toml leak --corner ss_hot_low_rc --out /work/runs/main/crossings2/leak_ss_hot_low_rc -j 1` | 51 | 3 |
+| leak | ff_hot_high_rc | `signoff sim signoff/crossings/crossings.toml leak --corner ff_hot_high_rc --out /work/runs/main/crossings2/leak_ff_hot_high_rc -j 1` | 51 | 3 |

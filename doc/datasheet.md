@@ -7,27 +7,27 @@ a row does not name is shown as not run.
 
 | Row | Specified as | Limit | tt | ss_cold | ss_hot | ff_hot | From |
 |---|---|---|---|---|---|---|---|
-| il_100 | Insertion loss at the 100 MHz centre, extracted core, every corner | ≤ 4 dB | 2.755 | 2.382 | 2.402 | 2.977 | extracted swbank and drv |
-| il_320 | Insertion loss at the 320 MHz centre, extracted core, every corner | ≤ 4 dB | 3.181 | 2.497 | 2.695 | 3.509 | extracted swbank and drv |
-| rej_100_lo | Rejection at 50 MHz below the 100 MHz centre, relative to centre gain, extracted core | ≥ 18 dB | 24.45 | 21.31 | 19.93 | 24.96 | extracted swbank and drv |
-| rej_100_hi | Rejection at 50 MHz above the 100 MHz centre, relative to centre gain, extracted core | ≥ 18 dB | 22.62 | 20.28 | 18.42 | 21.83 | extracted swbank and drv |
-| rej_320_lo | Rejection at 50 MHz below the 320 MHz centre, relative to centre gain, extracted core | ≥ 18 dB | 25 | 19.35 | 18.96 | 26.19 | extracted swbank and drv |
-| rej_320_hi | Rejection at 50 MHz above the 320 MHz centre, relative to centre gain, extracted core | ≥ 18 dB | 26.48 | 20.97 | 20.68 | 27.37 | extracted swbank and drv |
+| il_100 | Insertion loss at the 100 MHz centre, extracted core, every corner | ≤ 4 dB | 2.735 | 2.356 | 2.386 | 2.92 | extracted swbank and drv |
+| il_320 | Insertion loss at the 320 MHz centre, extracted core, every corner | ≤ 4 dB | 3.103 | 2.391 | 2.625 | 3.204 | extracted swbank and drv |
+| rej_100_lo | Rejection at 50 MHz below the 100 MHz centre, relative to centre gain, extracted core | ≥ 18 dB | 24.34 | 21.04 | 19.81 | 24.56 | extracted swbank and drv |
+| rej_100_hi | Rejection at 50 MHz above the 100 MHz centre, relative to centre gain, extracted core | ≥ 18 dB | 22.52 | 19.97 | 18.27 | 21.48 | extracted swbank and drv |
+| rej_320_lo | Rejection at 50 MHz below the 320 MHz centre, relative to centre gain, extracted core | ≥ 18 dB | 24.77 | 18.57 | 18.45 | 24.87 | extracted swbank and drv |
+| rej_320_hi | Rejection at 50 MHz above the 320 MHz centre, relative to centre gain, extracted core | ≥ 18 dB | 26.14 | 20.19 | 20.14 | 26.17 | extracted swbank and drv |
 | wake_100 | Wake-up at the 100 MHz centre: enable to output within 1 dB of its final amplitude, transistors | ≤ 1 us | 0.16 | 0.17 | 0.17 | 0.14 | extracted swbank and drv |
-| pd_current | Power-down supply current, clocks stopped, bias divider included, transistors | ≤ 4 uA | not run | not run | not run | 2.375 | extracted swbank and drv |
-| power_320 | Supply power running at the 320 MHz centre, transistors | ≤ 6 mW | 5.805 | not run | not run | not run | extracted swbank and drv |
-| function_tt | Whole macro woken by its sequencer, insertion loss at a 180 MHz centre, typical | ≤ 4 dB | 2.407 | not run | not run | not run | extracted swbank and drv |
-| function | Whole macro woken by its sequencer, insertion loss at a 180 MHz centre, every corner | ≤ 4 dB | 2.407 | 1.947 | 2.064 | 2.504 | extracted swbank and drv |
+| pd_current | Power-down supply current, clocks stopped, bias divider included, transistors | ≤ 4 uA | not run | not run | not run | 2.145 | extracted swbank and drv |
+| power_320 | Supply power running at the 320 MHz centre, transistors | ≤ 6 mW | 5.803 | not run | not run | not run | extracted swbank and drv |
+| function_tt | Whole macro woken by its sequencer, insertion loss at a 180 MHz centre, typical | ≤ 4 dB | 2.369 | not run | not run | not run | extracted swbank and drv |
+| function | Whole macro woken by its sequencer, insertion loss at a 180 MHz centre, every corner | ≤ 4 dB | 2.369 | 1.897 | 2.028 | 2.378 | extracted swbank and drv |
 | divider_start | The first switch phase to rise after the sequencer starts the divider (phases are numbered 1 to 4) | = 1  | 1 | 1 | 1 | 1 | extracted swbank and drv |
-| il_434 | Insertion loss at a 434 MHz centre, extracted core | ≤ 5 dB | 4.157 | 3.453 | 3.64 | 4.599 | extracted swbank and drv |
-| gate_gap_min | Smallest gap between adjacent switch gates at 0.75 V, eight run offsets and a late CLK4X | ≥ 0 ps | 20.08 | 55.9 | 39.75 | -6.554 | extracted swbank and drv |
-| gate_gap_max | Largest gap between adjacent switch gates at 0.75 V | ≤ 25 ps | 24.32 | 76.99 | 51.61 | -1.609 | extracted swbank and drv |
-| gate_fall | Slowest switch-gate fall, 10 to 90 percent | ≤ 80 ps | 78.92 | 88.47 | 98.24 | 74.12 | extracted swbank and drv |
-| gate_rise | Slowest switch-gate rise, 10 to 90 percent | ≤ 150 ps | 138.7 | 188.7 | 173.8 | 125.4 | extracted swbank and drv |
-| gate_gap_mismatch_min | Smallest gap between adjacent switch gates at the switch's own turn-on level, 20 mismatch samples | ≥ 0 ps | not run | not run | not run | 10.09 | extracted swbank and drv |
-| gate_gap_mismatch_max | Largest gap between adjacent switch gates at the switch's own turn-on level, 20 mismatch samples | ≤ 25 ps | not run | 157.5 | not run | not run | extracted swbank and drv |
-| pd_nodes | Worst clock generator node's distance from its nearer rail in power-down, CLK4X stopped high and low | ≤ 50 mV | 0.001048 | 3.241e-05 | 0.004678 | 0.2364 | extracted swbank and drv |
-| pd_leak_budget | Leakage of the eight drivers and the clock generator in power-down, each block on its own supply | ≤ 0.8 uA | not run | not run | not run | 0.9821 | extracted swbank and drv |
+| il_434 | Insertion loss at a 434 MHz centre, extracted core | ≤ 5 dB | 4.063 | 3.273 | 3.516 | 4.035 | extracted swbank and drv |
+| gate_gap_min | Smallest gap between adjacent switch gates at 0.75 V, eight run offsets and a late CLK4X | ≥ 0 ps | 26.61 | 71.48 | 48.73 | 17.5 | extracted swbank and drv |
+| gate_gap_max | Largest gap between adjacent switch gates at 0.75 V | ≤ 25 ps | 31.01 | 92.12 | 61.02 | 22.93 | extracted swbank and drv |
+| gate_fall | Slowest switch-gate fall, 10 to 90 percent | ≤ 80 ps | 78.78 | 87.67 | 98.21 | 74.02 | extracted swbank and drv |
+| gate_rise | Slowest switch-gate rise, 10 to 90 percent | ≤ 150 ps | 141.3 | 187.3 | 174.4 | 129.2 | extracted swbank and drv |
+| gate_gap_mismatch_min | Smallest gap between adjacent switch gates at the switch's own turn-on level, 20 mismatch samples | ≥ 0 ps | not run | not run | not run | 36.12 | extracted swbank and drv |
+| gate_gap_mismatch_max | Largest gap between adjacent switch gates at the switch's own turn-on level, 20 mismatch samples | ≤ 25 ps | not run | 171.4 | not run | not run | extracted swbank and drv |
+| pd_nodes | Worst clock generator node's distance from its nearer rail in power-down, CLK4X stopped high and low | ≤ 50 mV | 0.001006 | 3.299e-05 | 0.004678 | 0.2364 | extracted swbank and drv |
+| pd_leak_budget | Leakage of the eight drivers and the clock generator in power-down, each block on its own supply | ≤ 0.8 uA | not run | not run | not run | 0.7523 | extracted swbank and drv |
 
 ![Switch gates](plots/switch_gates.png)
 

@@ -15,7 +15,9 @@ commit (`signoff sim ... clkgen --corner C --schematic`):
 | ff_hot | 74.1 ps | 61.1 ps | 125.4 ps | 104.1 ps |
 
 The schematic meets both rows at every corner, with the 25 fF of gate wire
-that the bench places.
+that the bench places. With the high-threshold phase headers of commit
+494fbb8 (note "Clock generator leakage in power-down") the schematic fall at
+ss_hot is 80.2 ps and the extracted one 98.2 ps.
 
 ## Cause
 
