@@ -9,13 +9,13 @@ XN1 front D VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.12
 
 * precharged stage
 XP3 middle CK VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ precharges well within half a period
-XN2 middle front foot VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ fast discharge keeps the dip on a steady high output short
-XN3 foot CK VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XN2
+XN2 middle front foot VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ settles middle within half a period at ss_cold and 1.736 GHz
+XN3 foot CK VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XN2
 
 * output stage
-XP4 QN middle VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives two decoders and the next flop
-XN4 QN CK tail VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked pair, as strong as XP4
-XN5 tail middle VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XN4
+XP4 QN middle VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two decoder inputs and the next flop
+XN4 QN CK tail VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked pair, about as strong as XP4
+XN5 tail middle VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XN4
 .ends clkgen_tspc
 
 * Set-only static latch, cleared while RUN is low
@@ -29,100 +29,135 @@ XP3 OUT_N OUT VDD VDD sky130_fd_pr__pfet_01v8 l=1 w=0.42 nf=1 ad=0.1218 as=0.121
 XN4 OUT_N OUT VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
 .ends clkgen_latch
 
+* Static master-slave flop on CK rising, output held low while RESET is high
+.subckt clkgen_retimer D CK CK_N RESET Q SUPPLY VDD VSS
+* master, open while CK is low
+XN1 master CK_N D VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the master only has to settle within half a period
+XP1 master CK D VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the decoder's high level to the rail
+XP2 master_n master SUPPLY VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ charges the slave through the slave gate
+XN2 master_n master VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XP2
+XP3 master_hold_p master_n VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum keeper
+XP4 master CK_N master_hold_p VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XP3
+XN3 master CK master_hold_n VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XP3
+XN4 master_hold_n master_n VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XP3
+
+* slave, open while CK is high
+XN5 slave CK master_n VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a pair, so both slave edges start at the clock edge
+XP5 slave CK_N master_n VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XN5
+XP6 slave_hold_p output_n VDD VDD sky130_fd_pr__pfet_01v8_hvt l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum keeper, high threshold because it is off in power-down
+XP7 slave CK slave_hold_p VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XP6
+XN6 slave CK_N slave_hold_n VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XP6
+XN7 slave_hold_n output_n VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XP6
+XN8 slave RESET VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ beats the stacked keeper pfet
+
+* Drive the phase in two inverters. The rise comes through the high-threshold
+* header and the fall through XP8, so both edges carry one high-threshold
+* pull-up and follow the driver's last stage over the corners.
+XP8 output_n slave VDD VDD sky130_fd_pr__pfet_01v8_hvt l=0.15 w=3.25 nf=1 ad=0.9425 as=0.9425 pd=7.08 ps=7.08 $ sets the fall against the rise, equal within 6 ps at tt
+XN9 output_n slave VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ a quarter of the last stage
+XP9 Q output_n SUPPLY VDD sky130_fd_pr__pfet_01v8 l=0.15 w=11 nf=2 ad=1.595 as=3.19 pd=11.58 ps=23.16 $ two driver inputs and 40 fF of wire
+XN10 Q output_n VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XP9
+.ends clkgen_retimer
+
 .subckt clkgen CLK4X RUN PH1 PH2 PH3 PH4 RUNNING VDD VSS
 
-* input buffer
-XP1 clock_n CLK4X VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ light load on the 50 ohm line
-XN1 clock_n CLK4X VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XP1
-XP2 clock clock_n VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ drives the ring clock gate and two latches
-XN2 clock clock_n VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XP2
+* Buffer CLK4X
+XP1 clock_n CLK4X VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ drives the clock gate and three latches
+XN1 clock_n CLK4X VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XP1
+XP2 clock clock_n VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two latches and the NAND of the clock gate
+XN2 clock clock_n VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XP2
 
-* retime run in two flops on the rising CLK4X edge
+* Retime run in two flops on the rising CLK4X edge
 XMASTER1 RUN clock_n RUN master1 master1_n VDD VSS clkgen_latch
 XSLAVE1 master1 clock RUN first first_n VDD VSS clkgen_latch
 XMASTER2 first clock_n RUN master2 master2_n VDD VSS clkgen_latch
 XSLAVE2 master2 clock RUN second second_n VDD VSS clkgen_latch
 
-* Gate phases 1 to 3 with raw run and the retimed run. The reset state of the
-* ring decodes phase 4, so phase 4 has its own gate, set by a latch on q1,
-* which rises two steps before phase 4 is due. Phase 1 is then the first phase
-* out, whole.
-XP3 enable_n RUN VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ raises the four headers' gates within a gate delay of run falling
-XP4 enable_n second VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XP3
-XN3 enable_n RUN enable_stack VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ falls half a period before the first step
-XN4 enable_stack second VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XN3
+* Enable the clock gate while CLK4X is low after second is set, so the first
+* clock pulse is whole
+XENABLE second clock_n RUN enable enable_n VDD VSS clkgen_latch
 
-XENABLE4 q1 second RUN enabled4 enabled4_n VDD VSS clkgen_latch
-XP24 enable4_n RUN VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XP3
-XP25 enable4_n enabled4 VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XP3
-XN27 enable4_n RUN enable4_stack VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XN3
-XN28 enable4_stack enabled4 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XN3
+* Gate the clock for the ring and the retimers. Ring_clock comes from clock_n
+* and ring_clock_n from clock, one stage later, so the NOR is sized slow and
+* the NAND fast to make both cross at about the same time.
+XP3 ring_pull enable_n VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ stacked pair drives 16 ring and 16 retimer clock gates
+XP4 ring_clock clock_n ring_pull VDD sky130_fd_pr__pfet_01v8 l=0.15 w=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ as XP3
+XN3 ring_clock clock_n VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ falls while CLK4X is low, no hurry
+XN4 ring_clock enable_n VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the clock low in reset
+XP5 ring_clock_n clock VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ rises while CLK4X is low
+XP6 ring_clock_n enable VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the clock high in reset
+XN5 ring_clock_n clock ring_stack VSS sky130_fd_pr__nfet_01v8 l=0.15 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ stacked pair, falls within 20 ps of ring_clock rising
+XN6 ring_stack enable VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as XN5
 
-* Clock the ring on the falling CLK4X edge and hold its clock low until the
-* second retiming flop is set.
-XP20 ring_pull second_n VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ stacked pair drives 16 clock gates
-XP21 ring_clock clock ring_pull VDD sky130_fd_pr__pfet_01v8 l=0.15 w=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ as XP20
-XN20 ring_clock clock VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ falls while CLK4X is high, no hurry
-XN21 ring_clock second_n VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the ring clock low in reset
-
-* divide by four in a ring of four inverting flops
-* The ring is a Johnson counter whose complements come from their own flops,
-* so q1..q4 have matched delays. It is reset to q1..q4 = 0011, the state of
-* phase 4, and steps 0110, 1100, 1001.
+* Divide by four in a ring of four inverting flops. The ring is a Johnson
+* counter whose complements come from their own flops, so q1..q4 have matched
+* delays. It is held at q1..q4 = 0110, the state of phase 1, and steps 1100,
+* 1001, 0011.
 XFLOP1 q4 ring_clock q1 VDD VSS clkgen_tspc
 XFLOP2 q1 ring_clock q2 VDD VSS clkgen_tspc
 XFLOP3 q2 ring_clock q3 VDD VSS clkgen_tspc
 XFLOP4 q3 ring_clock q4 VDD VSS clkgen_tspc
 
-* hold the ring outputs in reset
-XN22 q1 second_n VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, nothing drives q1 while the ring clock is low
-XN23 q2 second_n VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XN22
-XP22 q3 second VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XN22
-XP23 q4 second VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XN22
+* Hold the ring in reset
+XN7 q1 enable_n VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, nothing drives q1 while the ring clock is low
+XP7 q2 enable VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XN7
+XP8 q3 enable VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XN7
+XN8 q4 enable_n VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XN7
 
-* load q2, q3 and q4 as the phase 4 latch loads q1
-XN24 VSS q2 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the latch's set device
-XN25 VSS q3 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XN24
-XN26 VSS q4 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XN24
+* Decode each phase as the NAND of the two ring outputs that are high in it
+* and of second, which holds every decoder output high in reset. A retimer
+* passes its phase one period after the ring reaches it, so the held state
+* makes phase 1 the first phase out.
+XP9 phase1_n q2 VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one retimer input
+XP10 phase1_n q3 VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XP9
+XP11 phase1_n second VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, not timed
+XN9 phase1_n q2 phase1_stack VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stack of three, settles within a period at ss
+XN10 phase1_stack q3 phase1_foot VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XN9
+XN11 phase1_foot second VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XN9
 
-* Decode each phase as the NOR of two ring outputs. A phase starts on a falling
-* ring output, one TSPC stage after the ring clock, and ends on a rising one,
-* two stages after it. The pfet stack is sized slow enough to take up that
-* stage, so adjacent phases meet with a small gap at the switch gates.
-XP14 phase1_supply enable_n VDD VDD sky130_fd_pr__pfet_01v8_hvt l=0.15 w=18 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74 $ a header for each phase keeps the four rises alike, high threshold for power-down leakage and a later rise at ff
-XP6 phase1_stack q1 phase1_supply VDD sky130_fd_pr__pfet_01v8 l=0.15 w=8.5 nf=2 ad=1.2325 as=2.465 pd=9.08 ps=18.16 $ stacked pair, two driver inputs and 40 fF of wire
-XP7 PH1 q4 phase1_stack VDD sky130_fd_pr__pfet_01v8 l=0.15 w=8.5 nf=2 ad=1.2325 as=2.465 pd=9.08 ps=18.16 $ as XP6, the starting input next to the output
-XN5 PH1 q1 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ ends the phase
-XN6 PH1 q4 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XN5
-XN7 PH1 enable_n VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls an open phase low within a gate delay of run falling
+XP12 phase2_n q1 VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XP9
+XP13 phase2_n q2 VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XP9
+XP14 phase2_n second VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XP11
+XN12 phase2_n q1 phase2_stack VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XN9
+XN13 phase2_stack q2 phase2_foot VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XN9
+XN14 phase2_foot second VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XN9
 
-XP15 phase2_supply enable_n VDD VDD sky130_fd_pr__pfet_01v8_hvt l=0.15 w=18 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74 $ as XP14
-XP8 phase2_stack q4 phase2_supply VDD sky130_fd_pr__pfet_01v8 l=0.15 w=8.5 nf=2 ad=1.2325 as=2.465 pd=9.08 ps=18.16 $ as XP6
-XP9 PH2 q3 phase2_stack VDD sky130_fd_pr__pfet_01v8 l=0.15 w=8.5 nf=2 ad=1.2325 as=2.465 pd=9.08 ps=18.16 $ as XP7
-XN8 PH2 q4 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XN5
-XN9 PH2 q3 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XN5
-XN10 PH2 enable_n VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XN7
+XP15 phase3_n q4 VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XP9
+XP16 phase3_n q1 VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XP9
+XP17 phase3_n second VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XP11
+XN15 phase3_n q4 phase3_stack VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XN9
+XN16 phase3_stack q1 phase3_foot VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XN9
+XN17 phase3_foot second VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XN9
 
-XP16 phase3_supply enable_n VDD VDD sky130_fd_pr__pfet_01v8_hvt l=0.15 w=18 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74 $ as XP14
-XP10 phase3_stack q3 phase3_supply VDD sky130_fd_pr__pfet_01v8 l=0.15 w=8.5 nf=2 ad=1.2325 as=2.465 pd=9.08 ps=18.16 $ as XP6
-XP11 PH3 q2 phase3_stack VDD sky130_fd_pr__pfet_01v8 l=0.15 w=8.5 nf=2 ad=1.2325 as=2.465 pd=9.08 ps=18.16 $ as XP7
-XN11 PH3 q3 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XN5
-XN12 PH3 q2 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XN5
-XN13 PH3 enable_n VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XN7
+XP18 phase4_n q3 VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XP9
+XP19 phase4_n q4 VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XP9
+XP20 phase4_n second VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XP11
+XN18 phase4_n q3 phase4_stack VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XN9
+XN19 phase4_stack q4 phase4_foot VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XN9
+XN20 phase4_foot second VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XN9
 
-XP17 phase4_supply enable4_n VDD VDD sky130_fd_pr__pfet_01v8_hvt l=0.15 w=18 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74 $ as XP14
-XP12 phase4_stack q2 phase4_supply VDD sky130_fd_pr__pfet_01v8 l=0.15 w=8.5 nf=2 ad=1.2325 as=2.465 pd=9.08 ps=18.16 $ as XP6
-XP13 PH4 q1 phase4_stack VDD sky130_fd_pr__pfet_01v8 l=0.15 w=8.5 nf=2 ad=1.2325 as=2.465 pd=9.08 ps=18.16 $ as XP7
-XN14 PH4 q2 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XN5
-XN15 PH4 q1 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XN5
-XN16 PH4 enable4_n VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XN7
+* Feed the retimers' pull-ups that are off in reset through one
+* high-threshold header, so their leakage stays out of the power-down
+* current. The header opens with second, a period before the first clock, so
+* the masters settle in time. Only one phase rises at a time, so it is shared.
+XP21 retimer_supply second_n VDD VDD sky130_fd_pr__pfet_01v8_hvt l=0.15 w=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ wide enough to add little to each rise at ss_cold
 
-* Set running in phase 4 of the first cycle, when the ring is back in its
-* reset state, and clear it with raw run.
-XN29 running_n PH4 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum load on PH4, still beats the keeper
-XP28 running_n RUN VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ overpowers the keeper nfet
-XP29 RUNNING running_n VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one logic input
-XN30 RUNNING running_n VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XP30 running_n RUNNING VDD VDD sky130_fd_pr__pfet_01v8 l=1 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
-XN31 running_n RUNNING VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
+* Retime each phase
+XRETIME1 phase1_n ring_clock ring_clock_n enable_n PH1 retimer_supply VDD VSS clkgen_retimer
+XRETIME2 phase2_n ring_clock ring_clock_n enable_n PH2 retimer_supply VDD VSS clkgen_retimer
+XRETIME3 phase3_n ring_clock ring_clock_n enable_n PH3 retimer_supply VDD VSS clkgen_retimer
+XRETIME4 phase4_n ring_clock ring_clock_n enable_n PH4 retimer_supply VDD VSS clkgen_retimer
+
+* Load PH1 to PH3 as running_n's set device loads PH4
+XN21 VSS PH1 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches XN24
+XN22 VSS PH2 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XN21
+XN23 VSS PH3 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XN21
+
+* Set running on the first phase 4 and clear it with raw run
+XN24 running_n PH4 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum load on PH4, still beats the keeper
+XP22 running_n RUN VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ overpowers the keeper nfet
+XP23 RUNNING running_n VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one logic input
+XN25 RUNNING running_n VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XP24 running_n RUNNING VDD VDD sky130_fd_pr__pfet_01v8 l=1 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
+XN26 running_n RUNNING VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
 .ends clkgen

@@ -1,9 +1,9 @@
 * Switch-gate driver
 
 .subckt drv IN OUT VDD VSS
-* first stage, about a seventh of the last
-XP1 drive_n IN VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ strong pull-up on drive_n gives the early gate fall
-XN1 drive_n IN VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak pull-down on drive_n gives the late gate rise
+* first stage, about a seventh of the last, with equal rise and fall
+XP1 drive_n IN VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ drive_n rises as fast as it falls at tt, so only the last stage skews the gate
+XN1 drive_n IN VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=3.3 nf=1 ad=0.957 as=0.957 pd=7.18 ps=7.18 $ as XP1
 
 * last stage on the 200 um switch gate
 XP2 OUT drive_n VDD VDD sky130_fd_pr__pfet_01v8_hvt l=0.15 w=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ high threshold keeps power-down leakage low, widened for a gate rise within 150 ps at ss

@@ -10,7 +10,7 @@ from kit import (DIFF, HVTP, LI, LICON, MCON, MET1, MET2, MET3, NPC, NSDM, NWELL
 
 # Device sizes as in the driver's schematic: total width (um) and fingers
 FIRST_PFET = (10.0, 2)     # XP1, pfet_01v8
-FIRST_NFET = (4.0, 1)      # XN1, nfet_01v8
+FIRST_NFET = (3.3, 1)      # XN1, nfet_01v8
 LAST_PFET = (64.0, 8)      # XP2, pfet_01v8_hvt
 LAST_NFET = (36.0, 8)      # XN2, nfet_01v8
 GATE_LENGTH = 0.15
