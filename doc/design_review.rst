@@ -185,12 +185,14 @@ Third review
      - A phase retimed in a TSPC flop rises two stages after the clock and
        falls one stage after it, so the gap spreads with the corner as the
        decoded first cut did (-11 ps at ff_hot to 56 ps at ss_cold).
-     - Open. A clock generator that retimes each phase in a static
-       master-slave flop on the ring's own CLK4X edge, with the skew in the
-       driver's last stage alone, was simulated and still spread the gap
-       from 5 to 73 ps on the extracted core (note "Retimed phases on the
-       extracted core"), so the first-cut decoder stays and both gap rows
-       are listed in ``signoff/pending``.
+     - Each decoded phase is retimed in a static master-slave flop on the
+       ring's own CLK4X edge and leaves through two inverters, so both
+       edges take the same path. The driver's first stage is balanced and
+       only its last stage is skewed. The gap now spreads from 3.75 ps at
+       ff_hot to about 42 ps at the slow corners on the extracted core,
+       because the driver's high-threshold last stage itself slows more at
+       1.62 V than its nfet does (note "Retimed phase outputs of the clock
+       generator"). gate_gap_max stays in ``signoff/pending``.
      - clkgen at every corner and at the three crossings, clkgen_mc
    * - R18
      - serious
@@ -218,7 +220,10 @@ Third review
        the switch's own turn-on at the slow and fast corners.
      - The mismatch bench judges the smallest gap at ff_hot and the largest
        at ss_cold in 20 samples each, at the turn-on level of a switch found
-       in the same deck.
+       in the same deck. In this kit that level is 0.97 to 1.09 V, well above
+       0.75 V, so gate_gap_mismatch_max and gate_gap_min cannot both hold at
+       ss_cold with edges near their limits (note "Gap at the switch's own
+       turn-on level").
      - clkgen_mc (gate_gap_mismatch_min, gate_gap_mismatch_max)
    * - R21
      - minor
@@ -239,7 +244,7 @@ Third review
      - minor
      - The pd bench watched a fixed list of clock generator nodes, so new
        retiming nodes would go unwatched in power-down.
-     - The pd bench saves and judges every storage node of the committed
-       clock generator, and a rebuilt one must bring its own nodes into
-       that list.
+     - The pd bench saves and judges every storage node of the retimed
+       clock generator: the ring, the decoders, every master and slave of
+       the retimers, both clock gates and every latch.
      - pd (pd_nodes)

@@ -1,6 +1,6 @@
 # Design sweeps on transistors
 
-.PHONY: sweep offcentre crossings
+.PHONY: sweep offcentre crossings drv-pair
 
 SWEEP_OUT ?= build/sweep
 OFFCENTRE_OUT ?= build/offcentre
@@ -24,3 +24,10 @@ offcentre: build
 # Run the shortest bench of each block at the crossings
 crossings: build
 	$(PYTHON) scripts/crossings.py --out $(CROSSINGS_OUT) --table doc/crossings.md $(if $(PIN),--pin $(PIN)) $(CROSSINGS_FLAGS) -j $(JOBS)
+
+# Run the driver pair on matched inputs at every corner
+DRV_PAIR_OUT ?= build/drv_pair
+drv-pair: build
+	for corner in tt ss_cold ss_hot ff_hot; do \
+		signoff sim signoff/sweep/drv_pair.toml drv_pair --corner $$corner --out $(DRV_PAIR_OUT)/$$corner || exit 1; \
+	done

@@ -41,11 +41,11 @@ the drawn core") slows both edges further and widens the spread to about
 
 ## Status
 
-The retimed clock generator is not committed, and the first-cut decoder
-stays, with gate_gap_min and gate_gap_max open in `signoff/pending`. A fix
-needs a gap that does not scale with the driver's edge, for example a pulse
-width set by CLK4X itself with equal edges at the gate, and it is still
-open.
+This first retimed design was not committed. A second one, with a balanced
+driver first stage and the 64 µm and 36 µm last stage, is the design now
+(note "Retimed phase outputs of the clock generator"). It gives 3.75 ps at
+ff_hot and 42.5 ps at ss_hot on the extracted core, and its split by stage
+shows that the driver's last stage gives most of the spread.
 
 ## Runs
 

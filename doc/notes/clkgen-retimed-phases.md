@@ -59,14 +59,15 @@ gave divider_start 1 and a gap of 32.9 to 36.0 ps.
 
 Every figure is from the extracted switch bank and driver, with the clock
 generator and every other block on its schematic. The clkgen bench takes its
-rows over nine start cases. The ninth starts CLK4X 20 µs after `run` and is
-simulated with steps of up to 77 ps through the clock edges at ss_hot (4 ps in
-the other eight), which raises its edge times. The committed first cut shows
-the same rise (gate_fall 78.8 ps in the ninth case against 70.6 ps in the
-first, tt). The second table gives the eight running starts alone. In all nine
-start cases at every corner of the table, no other gate rose above 5 mV before
-the first phase 1, and the first phase 1 was 734 to 777 ps wide at 0.75 V (one
-CLK4X period is 781 ps).
+rows over nine start cases. The ninth starts CLK4X 20 µs after `run`, and its
+edges come out slower than in the eight running starts (gate fall 93.3 ps
+against 81.9 ps at ss_cold). A rerun of the ninth case alone at ss_cold with
+a 100 ps step limit in place of 1 ns gave the same figures (gate fall 93.6 ps,
+gaps 34.1 to 40.0 ps), so the step limit is not the cause, and the ninth case
+stays in the rows. The second table gives the eight running starts alone. In
+all nine start cases at every corner of the table, no other gate rose above
+5 mV before the first phase 1, and the first phase 1 was 734 to 777 ps wide at
+0.75 V (one CLK4X period is 781 ps).
 
 | Corner | divider_start | gap_min_ps | gap_max_ps (≤ 25) | fall_ps (≤ 80) | rise_ps (≤ 150) |
 |---|---|---|---|---|---|
@@ -103,13 +104,50 @@ clock-gate outputs and every latch output.
 
 The gap at 0.75 V still grows by about 30 ps from ff_hot to the slow
 corners, so gate_gap_max is missed at ss_cold, ss_hot and ff_low_hot while
-gate_gap_min keeps 3.75 ps at ff_hot. With matched retimer edges the gap is
-set by the driver's last stage, whose skew grows with the gate delay and
-with the higher share of the swing that 0.75 V is at 1.62 V. The table gives
-the one-start cut of the clkgen bench (start offset 0, 22 ns, four periods,
-extracted core) for the values of XP8 in the retimer and XP2 in the driver
-that were tried. The retimer lead is the time by which PH rises before it
-falls after its own clock edge, at tt.
+gate_gap_min keeps 3.75 ps at ff_hot. The spread was split by stage in a
+one-start run of the clock generator and drivers (30 ns, start offset 0,
+extracted bank, driver on its schematic with 25 fF on its output). Each
+column is the time from one phase's falling edge to the next phase's rising
+edge, at VDD/2 on the phase outputs and the drivers' inner nodes and at 0.75 V
+on the gates. The stage columns are the differences.
+
+| Corner | Phase outputs | Driver first stage | Driver last stage | Gate gap |
+|---|---|---|---|---|
+| tt | −4.5 ps | −0.1 ps | +20 ps | 15.0 to 16.9 ps |
+| ss_cold | +0.8 ps | −16.6 ps | +52 ps | 35.4 to 38.5 ps |
+| ff_hot | −15.1 ps | +10.3 ps | +8 ps | 2.1 to 3.7 ps |
+
+The last stage gives most of the spread. Its high-threshold pfet turns on
+late in the fall of its input at 1.62 V and −40 °C and must then charge the
+gate to 0.75 V, while the nfet turns on early in the rise and has less of the
+swing to discharge at 1.62 V than at 1.98 V. The first stage takes up about a
+third of it, and the phase outputs add back about half of that.
+
+The same run was repeated with other driver sizes (first-stage pfet and nfet,
+last-stage pfet and nfet, in µm):
+
+| Driver | ff_hot | tt | ss_hot | ss_cold | ff_low_hot | Driver power at tt |
+|---|---|---|---|---|---|---|
+| 10, 3.3, 64, 36 (committed) | 2.1 to 3.7 ps | 15.0 to 16.9 ps | 30.4 to 33.2 ps | 35.4 to 38.5 ps | 19.3 to 21.5 ps | 4.94 mW |
+| 10, 3.3, 80, 36 | −6.6 to −5.1 ps | 4.6 to 6.3 ps | 17.1 to 19.6 ps | 18.2 to 20.8 ps | 7.9 to 9.9 ps | 5.13 mW |
+| 10, 3.3, 80, 44 | 5.1 to 6.6 ps | 17.0 to 18.8 ps | 33.4 to 35.9 ps | 30.1 to 32.7 ps | 20.8 to 22.8 ps | 5.27 mW |
+| 16, 5.3, 64, 36 | −2.6 to −1.1 ps | 12.9 to 14.7 ps | 23.5 to 25.9 ps | 47.5 to 50.4 ps | 15.1 to 17.1 ps | 4.98 mW |
+| 7, 2.3, 64, 36 | 4.3 to 6.1 ps | 17.6 to 19.8 ps | 41.7 to 44.7 ps | 29.5 to 32.8 ps | 23.9 to 26.4 ps | 4.91 mW |
+| 14 high-threshold, 3.3, 64, 36 | −2.4 to −0.8 ps | 19.9 to 21.9 ps | 33.9 to 36.7 ps | 32.7 to 35.7 ps | 9.4 to 11.6 ps | 4.96 mW |
+
+A wider last-stage pfet narrows the spread to about 27 ps, but at 80 µm it
+adds about 0.19 mW and takes power_320 (5.93 mW) past its 6 mW limit. A
+high-threshold first-stage pfet, which puts one high-threshold pull-up in each
+of the gate's two paths, left the spread at 38 ps. Retimer output stages
+with a 14 µm high-threshold second pull-up in place of the shared header gave
+28 ps (XP8 at 3.25 µm) and 20 ps (XP8 at 3.0 µm), but with the phase rising
+11 ps and 19 ps before it falls at tt, so they help only by skewing the
+retimer.
+
+The retimer's own pull-up XP8 was also tried on the extracted core, in the
+one-start cut of the clkgen bench (start offset 0, 22 ns, four periods). The
+retimer lead is the time by which PH rises before it falls after its own
+clock edge, at tt.
 
 | XP8 | Driver XP2 | Retimer lead | ff_hot | tt | ss_hot | ss_cold | ff_low_hot |
 |---|---|---|---|---|---|---|---|
@@ -139,8 +177,7 @@ ff_hot. The gap window stays open.
 
 ## Runs
 
-Each figure comes from `signoff sim CONFIG BENCH --corner C --out
-/work/runs/clkgen/out/NAME` in the project root with this design, swbank and
+Each figure comes from `signoff sim CONFIG BENCH --corner C` in the project root with this design, swbank and
 drv extracted (`make build`, then `make layout extracted` after the driver
 change).
 
@@ -156,5 +193,5 @@ change).
 The first-cut power figures come from the clkgen bench at tt on commit
 a2b4335. The starts-0-to-7 table runs `python3 -m meas.clock --files
 'clkgen_[0-7].txt'` on the same clkgen records. The sizing table and the
-1.736 GHz check used a one-start copy of the clkgen bench that is not kept in
-the project.
+1.736 GHz check, the split by stage and the driver sizes used one-start
+copies of the clkgen bench that are not kept in the project.
