@@ -102,7 +102,7 @@ alterparam t_clock = 21u
 alterparam clock_high = 1
 reset
 echo clkgen: run while CLK4X is stopped
-tran 2p 21.04u 0 1n
+tran 2p 21.04u 0 10n
 let tran_points = length(time)
 echo tran_points_late = $&tran_points
 let run = v(run)

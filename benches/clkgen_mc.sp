@@ -55,7 +55,7 @@ set wr_singlescale
 set wr_vecnames
 
 * find the turn-on level
-dc VTONG 0.5 1.4 1m
+dc VTONG 0.5 1.4 5m
 let drain = -i(vtond)
 meas dc turn_on_v when drain=160u
 if turn_on_v < 0.5
@@ -67,7 +67,7 @@ destroy all
 
 * run one start
 save v(run) v(g1) v(g2) v(g3) v(g4) v(g5) v(g6) v(g7) v(g8)
-tran 4p 24n 0 4p
+tran 4p 20n 0 4p
 let tran_points = length(time)
 echo tran_points = $&tran_points
 let run = v(run)

@@ -44,3 +44,19 @@ constant near 50 ns, and 600 ns holds the wake-up and 20 settled periods at
 and its two runs then took 5 min 41 s together beside other runs (13 649 and
 13 584 points). Every deck uses the KLU solver, which gave the same f180
 figures to 0.01 dB and about a tenth less CPU.
+
+## Retimed clock generator
+
+The retimed clock generator made every whole-macro point about a quarter
+dearer (f100 at tt alone: 141 s for commit a2b4335 against 176 s with the
+retimers), and the `.ci/run` of commit cdab002 took 33 min 57 s of wall time
+and 203 CPU-minutes on 8 cores. The mismatch bench was the largest share, 40
+runs of 80 s, and about a quarter of each went into its turn-on sweep, a DC
+sweep of the whole deck in 1 mV steps. The sweep now takes 5 mV steps and the
+transient runs for 20 ns instead of 24 ns, which still leaves four whole
+periods after the first phase at 5.2 ns. The late CLK4X case of the clkgen
+bench now steps at most 10 ns through its 20 µs wait, since the clock source
+sets a breakpoint at every edge after it. At ss_cold every figure came out
+the same to 0.01 ps (gap 101.3 to 120.8 ps over 20 samples, and 34.16 to
+41.23 ps in the late case). Twenty mismatch samples at ss_cold took 110 s of wall time on 8 cores, about 44 s each against 80 s in that CI run,
+and the late case 3 869 points in place of 22 855.
