@@ -4,6 +4,11 @@
 * starts and the level it waits at.
 .param fclk=1.28e9 offset=0 t_run=4n t_clock=1n clock_high=0
 
+* Tighten the step control. The late-start case can only bound its step by
+* 10 ns through its 20 us wait, and with the default tolerances it then steps
+* through the gate edges coarsely enough to read them about 10 ps slow.
+.options trtol=1 reltol=1e-4
+
 * separate supplies, so the clock generator and the drivers are measured apart
 VDDC vddc 0 {vdd}
 VDDD vddd 0 {vdd}
@@ -95,7 +100,6 @@ while index < 8
 end
 
 * Raise run at 1 us while CLK4X is stopped high, and start CLK4X 20 us later.
-* The long step through the idle part is limited by the clock edges after it.
 alterparam offset = 0
 alterparam t_run = 1u
 alterparam t_clock = 21u

@@ -7,27 +7,27 @@ a row does not name is shown as not run.
 
 | Row | Specified as | Limit | tt | ss_cold | ss_hot | ff_hot | From |
 |---|---|---|---|---|---|---|---|
-| il_100 | Insertion loss at the 100 MHz centre, extracted core, every corner | ≤ 4 dB | 2.735 | 2.356 | 2.386 | 2.92 | extracted swbank and drv |
-| il_320 | Insertion loss at the 320 MHz centre, extracted core, every corner | ≤ 4 dB | 3.103 | 2.391 | 2.625 | 3.204 | extracted swbank and drv |
-| rej_100_lo | Rejection at 50 MHz below the 100 MHz centre, relative to centre gain, extracted core | ≥ 18 dB | 24.34 | 21.04 | 19.81 | 24.56 | extracted swbank and drv |
-| rej_100_hi | Rejection at 50 MHz above the 100 MHz centre, relative to centre gain, extracted core | ≥ 18 dB | 22.52 | 19.97 | 18.27 | 21.48 | extracted swbank and drv |
-| rej_320_lo | Rejection at 50 MHz below the 320 MHz centre, relative to centre gain, extracted core | ≥ 18 dB | 24.77 | 18.57 | 18.45 | 24.87 | extracted swbank and drv |
-| rej_320_hi | Rejection at 50 MHz above the 320 MHz centre, relative to centre gain, extracted core | ≥ 18 dB | 26.14 | 20.19 | 20.14 | 26.17 | extracted swbank and drv |
-| wake_100 | Wake-up at the 100 MHz centre: enable to output within 1 dB of its final amplitude, transistors | ≤ 1 us | 0.16 | 0.17 | 0.17 | 0.14 | extracted swbank and drv |
-| pd_current | Power-down supply current, clocks stopped, bias divider included, transistors | ≤ 4 uA | not run | not run | not run | 2.145 | extracted swbank and drv |
-| power_320 | Supply power running at the 320 MHz centre, transistors | ≤ 6 mW | 5.803 | not run | not run | not run | extracted swbank and drv |
-| function_tt | Whole macro woken by its sequencer, insertion loss at a 180 MHz centre, typical | ≤ 4 dB | 2.369 | not run | not run | not run | extracted swbank and drv |
-| function | Whole macro woken by its sequencer, insertion loss at a 180 MHz centre, every corner | ≤ 4 dB | 2.369 | 1.897 | 2.028 | 2.378 | extracted swbank and drv |
+| il_100 | Insertion loss at the 100 MHz centre, extracted core, every corner | ≤ 4 dB | 2.734 | 2.461 | 2.444 | 2.948 | extracted swbank and drv |
+| il_320 | Insertion loss at the 320 MHz centre, extracted core, every corner | ≤ 4 dB | 3.194 | 2.753 | 2.783 | 3.281 | extracted swbank and drv |
+| rej_100_lo | Rejection at 50 MHz below the 100 MHz centre, relative to centre gain, extracted core | ≥ 18 dB | 24.51 | 22.11 | 20.01 | 24.9 | extracted swbank and drv |
+| rej_100_hi | Rejection at 50 MHz above the 100 MHz centre, relative to centre gain, extracted core | ≥ 18 dB | 22.63 | 21.11 | 18.56 | 21.74 | extracted swbank and drv |
+| rej_320_lo | Rejection at 50 MHz below the 320 MHz centre, relative to centre gain, extracted core | ≥ 18 dB | 25.22 | 21.3 | 19.45 | 25.66 | extracted swbank and drv |
+| rej_320_hi | Rejection at 50 MHz above the 320 MHz centre, relative to centre gain, extracted core | ≥ 18 dB | 26.75 | 23.13 | 21.4 | 26.85 | extracted swbank and drv |
+| wake_100 | Wake-up at the 100 MHz centre: enable to output within 1 dB of its final amplitude, transistors | ≤ 1 us | 0.15 | 0.17 | 0.17 | 0.14 | extracted swbank and drv |
+| pd_current | Power-down supply current, clocks stopped, bias divider included, transistors | ≤ 4 uA | not run | not run | not run | 2.058 | extracted swbank and drv |
+| power_320 | Supply power running at the 320 MHz centre, transistors | ≤ 6 mW | 5.926 | not run | not run | not run | extracted swbank and drv |
+| function_tt | Whole macro woken by its sequencer, insertion loss at a 180 MHz centre, typical | ≤ 4 dB | 2.405 | not run | not run | not run | extracted swbank and drv |
+| function | Whole macro woken by its sequencer, insertion loss at a 180 MHz centre, every corner | ≤ 4 dB | 2.405 | 2.135 | 2.135 | 2.47 | extracted swbank and drv |
 | divider_start | The first switch phase to rise after the sequencer starts the divider (phases are numbered 1 to 4) | = 1  | 1 | 1 | 1 | 1 | extracted swbank and drv |
-| il_434 | Insertion loss at a 434 MHz centre, extracted core | ≤ 5 dB | 4.063 | 3.273 | 3.516 | 4.035 | extracted swbank and drv |
-| gate_gap_min | Smallest gap between adjacent switch gates at 0.75 V, eight run offsets and a late CLK4X | ≥ 0 ps | 26.61 | 71.48 | 48.73 | 17.5 | extracted swbank and drv |
-| gate_gap_max | Largest gap between adjacent switch gates at 0.75 V | ≤ 25 ps | 31.01 | 92.12 | 61.02 | 22.93 | extracted swbank and drv |
-| gate_fall | Slowest switch-gate fall, 10 to 90 percent | ≤ 80 ps | 78.78 | 87.67 | 98.21 | 74.02 | extracted swbank and drv |
-| gate_rise | Slowest switch-gate rise, 10 to 90 percent | ≤ 150 ps | 141.3 | 187.3 | 174.4 | 129.2 | extracted swbank and drv |
-| gate_gap_mismatch_min | Smallest gap between adjacent switch gates at the switch's own turn-on level, 20 mismatch samples | ≥ 0 ps | not run | not run | not run | 36.12 | extracted swbank and drv |
-| gate_gap_mismatch_max | Largest gap between adjacent switch gates at the switch's own turn-on level, 20 mismatch samples | ≤ 25 ps | not run | 171.4 | not run | not run | extracted swbank and drv |
-| pd_nodes | Worst clock generator node's distance from its nearer rail in power-down, CLK4X stopped high and low | ≤ 50 mV | 0.001006 | 3.299e-05 | 0.004678 | 0.2364 | extracted swbank and drv |
-| pd_leak_budget | Leakage of the eight drivers and the clock generator in power-down, each block on its own supply | ≤ 0.8 uA | not run | not run | not run | 0.7523 | extracted swbank and drv |
+| il_434 | Insertion loss at a 434 MHz centre, extracted core | ≤ 5 dB | 4.063 | 3.558 | 3.688 | 4.359 | extracted swbank and drv |
+| gate_gap_min | Smallest gap between adjacent switch gates at 0.75 V, eight run offsets and a late CLK4X | ≥ 0 ps | 17.22 | 34.16 | 33.53 | 3.755 | extracted swbank and drv |
+| gate_gap_max | Largest gap between adjacent switch gates at 0.75 V | ≤ 25 ps | 19.23 | 41.23 | 42.52 | 6.687 | extracted swbank and drv |
+| gate_fall | Slowest switch-gate fall, 10 to 90 percent | ≤ 80 ps | 75.1 | 93.3 | 101.5 | 72.21 | extracted swbank and drv |
+| gate_rise | Slowest switch-gate rise, 10 to 90 percent | ≤ 150 ps | 137.3 | 188.9 | 179 | 125.7 | extracted swbank and drv |
+| gate_gap_mismatch_min | Smallest gap between adjacent switch gates at the switch's own turn-on level, 20 mismatch samples | ≥ 0 ps | not run | not run | not run | 18.24 | extracted swbank and drv |
+| gate_gap_mismatch_max | Largest gap between adjacent switch gates at the switch's own turn-on level, 20 mismatch samples | ≤ 25 ps | not run | 120.8 | not run | not run | extracted swbank and drv |
+| pd_nodes | Worst clock generator node's distance from its nearer rail in power-down, CLK4X stopped high and low | ≤ 50 mV | 0.001006 | 0.0001536 | 0.004678 | 0.2364 | extracted swbank and drv |
+| pd_leak_budget | Leakage of the eight drivers and the clock generator in power-down, each block on its own supply | ≤ 0.8 uA | not run | not run | not run | 0.4673 | extracted swbank and drv |
 
 ![Switch gates](plots/switch_gates.png)
 

@@ -137,6 +137,10 @@ last-stage pfet and nfet, in µm):
 
 A wider last-stage pfet narrows the spread to about 27 ps, but at 80 µm it
 adds about 0.19 mW and takes power_320 (5.93 mW) past its 6 mW limit. A
+standard-threshold last-stage pfet of 48 µm gave a spread of 27 ps, gate
+edges like those of the 64 µm high-threshold one and 0.18 mW less, but
+standard pfets leak about 57 nA/µm at ff_hot, about 22 µA for eight drivers
+without a header in series. A
 high-threshold first-stage pfet, which puts one high-threshold pull-up in each
 of the gate's two paths, left the spread at 38 ps. Retimer output stages
 with a 14 µm high-threshold second pull-up in place of the shared header gave
