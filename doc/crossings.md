@@ -4,9 +4,9 @@
 
 Each block's shortest bench is run once at the crossings of the specification's ranges,
 which sign-off does not run. Every figure is from the extracted swbank and drv with every
-other block on its schematic of commit 494fbb8, and is judged against the limit of its row
-in the specification. A row that the specification sets at one corner is still shown
-against its limit, and is marked as such.
+other block on its schematic of commit 6e90827 and 98cd68c, and is judged against the
+limit of its row in the specification. A row that the specification sets at one corner is
+still shown against its limit, and is marked as such.
 
 | Crossing | Process | VDD | Temperature | Passives |
 |---|---|---|---|---|
@@ -19,53 +19,53 @@ against its limit, and is marked as such.
 | Bench | Crossing | Row | Figure | Limit | Status | Note |
 |---|---|---|---|---|---|---|
 | clkgen | ff_low_hot | divider_start | 1 | = 1 | met | the gate rows are listed in signoff/pending; Magic capacitance does not follow the cap corner, so ss_hot_low_rc repeats ss_hot |
-| clkgen | ff_low_hot | gate_gap_min | 68.08 ps | ≥ 0 ps | met | the gate rows are listed in signoff/pending; Magic capacitance does not follow the cap corner, so ss_hot_low_rc repeats ss_hot |
-| clkgen | ff_low_hot | gate_gap_max | 77.64 ps | ≤ 25 ps | missed by 52.6 ps | the gate rows are listed in signoff/pending; Magic capacitance does not follow the cap corner, so ss_hot_low_rc repeats ss_hot |
-| clkgen | ff_low_hot | gate_rise | 158.7 ps | ≤ 150 ps | missed by 8.73 ps | the gate rows are listed in signoff/pending; Magic capacitance does not follow the cap corner, so ss_hot_low_rc repeats ss_hot |
-| clkgen | ff_low_hot | gate_fall | 91.47 ps | ≤ 80 ps | missed by 11.5 ps | the gate rows are listed in signoff/pending; Magic capacitance does not follow the cap corner, so ss_hot_low_rc repeats ss_hot |
+| clkgen | ff_low_hot | gate_gap_min | 21.99 ps | ≥ 0 ps | met | the gate rows are listed in signoff/pending; Magic capacitance does not follow the cap corner, so ss_hot_low_rc repeats ss_hot |
+| clkgen | ff_low_hot | gate_gap_max | 24.33 ps | ≤ 25 ps | met | the gate rows are listed in signoff/pending; Magic capacitance does not follow the cap corner, so ss_hot_low_rc repeats ss_hot |
+| clkgen | ff_low_hot | gate_rise | 152.1 ps | ≤ 150 ps | missed by 2.08 ps | the gate rows are listed in signoff/pending; Magic capacitance does not follow the cap corner, so ss_hot_low_rc repeats ss_hot |
+| clkgen | ff_low_hot | gate_fall | 78.97 ps | ≤ 80 ps | met | the gate rows are listed in signoff/pending; Magic capacitance does not follow the cap corner, so ss_hot_low_rc repeats ss_hot |
 | clkgen | ss_hot_low_rc | divider_start | 1 | = 1 | met | the gate rows are listed in signoff/pending; Magic capacitance does not follow the cap corner, so ss_hot_low_rc repeats ss_hot |
-| clkgen | ss_hot_low_rc | gate_gap_min | 48.73 ps | ≥ 0 ps | met | the gate rows are listed in signoff/pending; Magic capacitance does not follow the cap corner, so ss_hot_low_rc repeats ss_hot |
-| clkgen | ss_hot_low_rc | gate_gap_max | 61.02 ps | ≤ 25 ps | missed by 36 ps | the gate rows are listed in signoff/pending; Magic capacitance does not follow the cap corner, so ss_hot_low_rc repeats ss_hot |
-| clkgen | ss_hot_low_rc | gate_rise | 174.4 ps | ≤ 150 ps | missed by 24.4 ps | the gate rows are listed in signoff/pending; Magic capacitance does not follow the cap corner, so ss_hot_low_rc repeats ss_hot |
-| clkgen | ss_hot_low_rc | gate_fall | 98.21 ps | ≤ 80 ps | missed by 18.2 ps | the gate rows are listed in signoff/pending; Magic capacitance does not follow the cap corner, so ss_hot_low_rc repeats ss_hot |
+| clkgen | ss_hot_low_rc | gate_gap_min | 34.61 ps | ≥ 0 ps | met | the gate rows are listed in signoff/pending; Magic capacitance does not follow the cap corner, so ss_hot_low_rc repeats ss_hot |
+| clkgen | ss_hot_low_rc | gate_gap_max | 37.9 ps | ≤ 25 ps | missed by 12.9 ps | the gate rows are listed in signoff/pending; Magic capacitance does not follow the cap corner, so ss_hot_low_rc repeats ss_hot |
+| clkgen | ss_hot_low_rc | gate_rise | 172.5 ps | ≤ 150 ps | missed by 22.5 ps | the gate rows are listed in signoff/pending; Magic capacitance does not follow the cap corner, so ss_hot_low_rc repeats ss_hot |
+| clkgen | ss_hot_low_rc | gate_fall | 89.78 ps | ≤ 80 ps | missed by 9.78 ps | the gate rows are listed in signoff/pending; Magic capacitance does not follow the cap corner, so ss_hot_low_rc repeats ss_hot |
 | clkgen | ff_hot_high_rc | divider_start | 1 | = 1 | met | the gate rows are listed in signoff/pending; Magic capacitance does not follow the cap corner, so ss_hot_low_rc repeats ss_hot |
-| clkgen | ff_hot_high_rc | gate_gap_min | 17.5 ps | ≥ 0 ps | met | the gate rows are listed in signoff/pending; Magic capacitance does not follow the cap corner, so ss_hot_low_rc repeats ss_hot |
-| clkgen | ff_hot_high_rc | gate_gap_max | 22.93 ps | ≤ 25 ps | met | the gate rows are listed in signoff/pending; Magic capacitance does not follow the cap corner, so ss_hot_low_rc repeats ss_hot |
-| clkgen | ff_hot_high_rc | gate_rise | 129.2 ps | ≤ 150 ps | met | the gate rows are listed in signoff/pending; Magic capacitance does not follow the cap corner, so ss_hot_low_rc repeats ss_hot |
-| clkgen | ff_hot_high_rc | gate_fall | 74.02 ps | ≤ 80 ps | met | the gate rows are listed in signoff/pending; Magic capacitance does not follow the cap corner, so ss_hot_low_rc repeats ss_hot |
-| f100 | ff_low_hot | il_100 | 2.74 dB | ≤ 4 dB | met |  |
-| f100 | ff_low_hot | rej_100_lo | 22.03 dB | ≥ 18 dB | met |  |
-| f100 | ff_low_hot | rej_100_hi | 18.69 dB | ≥ 18 dB | met |  |
-| f100 | ss_hot_low_rc | il_100 | 2.756 dB | ≤ 4 dB | met |  |
-| f100 | ss_hot_low_rc | rej_100_lo | 21.87 dB | ≥ 18 dB | met |  |
-| f100 | ss_hot_low_rc | rej_100_hi | 18.43 dB | ≥ 18 dB | met |  |
-| f100 | ff_hot_high_rc | il_100 | 2.55 dB | ≤ 4 dB | met |  |
-| f100 | ff_hot_high_rc | rej_100_lo | 22.32 dB | ≥ 18 dB | met |  |
-| f100 | ff_hot_high_rc | rej_100_hi | 21.42 dB | ≥ 18 dB | met |  |
-| f320 | ff_low_hot | il_320 | 2.569 dB | ≤ 4 dB | met | power_320 is judged at tt |
-| f320 | ff_low_hot | rej_320_lo | 19.39 dB | ≥ 18 dB | met | power_320 is judged at tt |
-| f320 | ff_low_hot | rej_320_hi | 20.97 dB | ≥ 18 dB | met | power_320 is judged at tt |
-| f320 | ff_low_hot | power_320 | 4.794 mW | ≤ 6 mW | met | row judged at tt only; power_320 is judged at tt |
-| f320 | ss_hot_low_rc | il_320 | 2.517 dB | ≤ 4 dB | met | power_320 is judged at tt |
-| f320 | ss_hot_low_rc | rej_320_lo | 19.2 dB | ≥ 18 dB | met | power_320 is judged at tt |
-| f320 | ss_hot_low_rc | rej_320_hi | 20.68 dB | ≥ 18 dB | met | power_320 is judged at tt |
-| f320 | ss_hot_low_rc | power_320 | 4.645 mW | ≤ 6 mW | met | row judged at tt only; power_320 is judged at tt |
-| f320 | ff_hot_high_rc | il_320 | 3.284 dB | ≤ 4 dB | met | power_320 is judged at tt |
-| f320 | ff_hot_high_rc | rej_320_lo | 23.81 dB | ≥ 18 dB | met | power_320 is judged at tt |
-| f320 | ff_hot_high_rc | rej_320_hi | 25.6 dB | ≥ 18 dB | met | power_320 is judged at tt |
-| f320 | ff_hot_high_rc | power_320 | 7.52 mW | ≤ 6 mW | missed by 1.52 mW | row judged at tt only; power_320 is judged at tt |
-| wake | ff_low_hot | wake_100 | 0.15 us | ≤ 1 us | met |  |
+| clkgen | ff_hot_high_rc | gate_gap_min | 3.725 ps | ≥ 0 ps | met | the gate rows are listed in signoff/pending; Magic capacitance does not follow the cap corner, so ss_hot_low_rc repeats ss_hot |
+| clkgen | ff_hot_high_rc | gate_gap_max | 5.441 ps | ≤ 25 ps | met | the gate rows are listed in signoff/pending; Magic capacitance does not follow the cap corner, so ss_hot_low_rc repeats ss_hot |
+| clkgen | ff_hot_high_rc | gate_rise | 122.9 ps | ≤ 150 ps | met | the gate rows are listed in signoff/pending; Magic capacitance does not follow the cap corner, so ss_hot_low_rc repeats ss_hot |
+| clkgen | ff_hot_high_rc | gate_fall | 68.45 ps | ≤ 80 ps | met | the gate rows are listed in signoff/pending; Magic capacitance does not follow the cap corner, so ss_hot_low_rc repeats ss_hot |
+| f100 | ff_low_hot | il_100 | 2.846 dB | ≤ 4 dB | met |  |
+| f100 | ff_low_hot | rej_100_lo | 22.9 dB | ≥ 18 dB | met |  |
+| f100 | ff_low_hot | rej_100_hi | 19.55 dB | ≥ 18 dB | met |  |
+| f100 | ss_hot_low_rc | il_100 | 2.819 dB | ≤ 4 dB | met |  |
+| f100 | ss_hot_low_rc | rej_100_lo | 22.05 dB | ≥ 18 dB | met |  |
+| f100 | ss_hot_low_rc | rej_100_hi | 18.68 dB | ≥ 18 dB | met |  |
+| f100 | ff_hot_high_rc | il_100 | 2.577 dB | ≤ 4 dB | met |  |
+| f100 | ff_hot_high_rc | rej_100_lo | 22.63 dB | ≥ 18 dB | met |  |
+| f100 | ff_hot_high_rc | rej_100_hi | 21.68 dB | ≥ 18 dB | met |  |
+| f320 | ff_low_hot | il_320 | 2.896 dB | ≤ 4 dB | met | power_320 is judged at tt |
+| f320 | ff_low_hot | rej_320_lo | 21.9 dB | ≥ 18 dB | met | power_320 is judged at tt |
+| f320 | ff_low_hot | rej_320_hi | 23.4 dB | ≥ 18 dB | met | power_320 is judged at tt |
+| f320 | ff_low_hot | power_320 | 4.885 mW | ≤ 6 mW | met | row judged at tt only; power_320 is judged at tt |
+| f320 | ss_hot_low_rc | il_320 | 2.688 dB | ≤ 4 dB | met | power_320 is judged at tt |
+| f320 | ss_hot_low_rc | rej_320_lo | 20.45 dB | ≥ 18 dB | met | power_320 is judged at tt |
+| f320 | ss_hot_low_rc | rej_320_hi | 21.8 dB | ≥ 18 dB | met | power_320 is judged at tt |
+| f320 | ss_hot_low_rc | power_320 | 4.751 mW | ≤ 6 mW | met | row judged at tt only; power_320 is judged at tt |
+| f320 | ff_hot_high_rc | il_320 | 3.356 dB | ≤ 4 dB | met | power_320 is judged at tt |
+| f320 | ff_hot_high_rc | rej_320_lo | 24.57 dB | ≥ 18 dB | met | power_320 is judged at tt |
+| f320 | ff_hot_high_rc | rej_320_hi | 26.35 dB | ≥ 18 dB | met | power_320 is judged at tt |
+| f320 | ff_hot_high_rc | power_320 | 7.625 mW | ≤ 6 mW | missed by 1.63 mW | row judged at tt only; power_320 is judged at tt |
+| wake | ff_low_hot | wake_100 | 0.14 us | ≤ 1 us | met |  |
 | wake | ss_hot_low_rc | wake_100 | 0.15 us | ≤ 1 us | met |  |
 | wake | ff_hot_high_rc | wake_100 | 0.16 us | ≤ 1 us | met |  |
-| pd | ff_low_hot | pd_current | 1.524 uA | ≤ 4 uA | met | row judged at ff_hot only |
+| pd | ff_low_hot | pd_current | 1.484 uA | ≤ 4 uA | met | row judged at ff_hot only |
 | pd | ff_low_hot | pd_nodes | 0.1451 mV | ≤ 50 mV | met |  |
 | pd | ss_hot_low_rc | pd_current | 1.173 uA | ≤ 4 uA | met | row judged at ff_hot only |
 | pd | ss_hot_low_rc | pd_nodes | 0.004678 mV | ≤ 50 mV | met |  |
-| pd | ff_hot_high_rc | pd_current | 1.796 uA | ≤ 4 uA | met | row judged at ff_hot only |
+| pd | ff_hot_high_rc | pd_current | 1.709 uA | ≤ 4 uA | met | row judged at ff_hot only |
 | pd | ff_hot_high_rc | pd_nodes | 0.2364 mV | ≤ 50 mV | met |  |
-| leak | ff_low_hot | pd_leak_budget | 0.3857 uA | ≤ 0.8 uA | met | row judged at ff_hot only |
-| leak | ss_hot_low_rc | pd_leak_budget | 0.01036 uA | ≤ 0.8 uA | met | row judged at ff_hot only |
-| leak | ff_hot_high_rc | pd_leak_budget | 0.7523 uA | ≤ 0.8 uA | met | row judged at ff_hot only |
+| leak | ff_low_hot | pd_leak_budget | 0.2447 uA | ≤ 0.8 uA | met | row judged at ff_hot only |
+| leak | ss_hot_low_rc | pd_leak_budget | 0.008154 uA | ≤ 0.8 uA | met | row judged at ff_hot only |
+| leak | ff_hot_high_rc | pd_leak_budget | 0.4673 uA | ≤ 0.8 uA | met | row judged at ff_hot only |
 
 ## Runs
 
@@ -74,21 +74,21 @@ every transient of a bench (nine for clkgen, two for pd).
 
 | Bench | Crossing | Command | Time points | CPU seconds |
 |---|---|---|---|---|
-| clkgen | ff_low_hot | `signoff sim signoff/crossings/crossings.toml clkgen --corner ff_low_hot --out /work/runs/main/crossings2/clkgen_ff_low_hot -j 1` | 98729 | 107 |
-| clkgen | ss_hot_low_rc | `signoff sim signoff/crossings/crossings.toml clkgen --corner ss_hot_low_rc --out /work/runs/main/crossings2/clkgen_ss_hot_low_rc -j 1` | 98617 | 105 |
-| clkgen | ff_hot_high_rc | `signoff sim signoff/crossings/crossings.toml clkgen --corner ff_hot_high_rc --out /work/runs/main/crossings2/clkgen_ff_hot_high_rc -j 1` | 98864 | 102 |
-| f100 | ff_low_hot | `signoff sim signoff/crossings/crossings.toml f100 --corner ff_low_hot --out /work/runs/main/crossings2/f100_ff_low_hot -j 1` | 11191 | 69 |
-| f100 | ss_hot_low_rc | `signoff sim signoff/crossings/crossings.toml f100 --corner ss_hot_low_rc --out /work/runs/main/crossings2/f100_ss_hot_low_rc -j 1` | 10919 | 63 |
-| f100 | ff_hot_high_rc | `signoff sim signoff/crossings/crossings.toml f100 --corner ff_hot_high_rc --out /work/runs/main/crossings2/f100_ff_hot_high_rc -j 1` | 11708 | 72 |
-| f320 | ff_low_hot | `signoff sim signoff/crossings/crossings.toml f320 --corner ff_low_hot --out /work/runs/main/crossings2/f320_ff_low_hot -j 1` | 16017 | 89 |
-| f320 | ss_hot_low_rc | `signoff sim signoff/crossings/crossings.toml f320 --corner ss_hot_low_rc --out /work/runs/main/crossings2/f320_ss_hot_low_rc -j 1` | 15459 | 80 |
-| f320 | ff_hot_high_rc | `signoff sim signoff/crossings/crossings.toml f320 --corner ff_hot_high_rc --out /work/runs/main/crossings2/f320_ff_hot_high_rc -j 1` | 17738 | 99 |
-| wake | ff_low_hot | `signoff sim signoff/crossings/crossings.toml wake --corner ff_low_hot --out /work/runs/main/crossings2/wake_ff_low_hot -j 1` | 13262 | 83 |
-| wake | ss_hot_low_rc | `signoff sim signoff/crossings/crossings.toml wake --corner ss_hot_low_rc --out /work/runs/main/crossings2/wake_ss_hot_low_rc -j 1` | 13002 | 82 |
-| wake | ff_hot_high_rc | `signoff sim signoff/crossings/crossings.toml wake --corner ff_hot_high_rc --out /work/runs/main/crossings2/wake_ff_hot_high_rc -j 1` | 13990 | 100 |
-| pd | ff_low_hot | `signoff sim signoff/crossings/crossings.toml pd --corner ff_low_hot --out /work/runs/main/crossings2/pd_ff_low_hot -j 1` | 27231 | 119 |
-| pd | ss_hot_low_rc | `signoff sim signoff/crossings/crossings.toml pd --corner ss_hot_low_rc --out /work/runs/main/crossings2/pd_ss_hot_low_rc -j 1` | 26803 | 114 |
-| pd | ff_hot_high_rc | `signoff sim signoff/crossings/crossings.toml pd --corner ff_hot_high_rc --out /work/runs/main/crossings2/pd_ff_hot_high_rc -j 1` | 27391 | 110 |
-| leak | ff_low_hot | `signoff sim signoff/crossings/crossings.toml leak --corner ff_low_hot --out /work/runs/main/crossings2/leak_ff_low_hot -j 1` | 51 | 3 |
-| leak | ss_hot_low_rc | `signoff sim signoff/crossings/crossings.toml leak --corner ss_hot_low_rc --out /work/runs/main/crossings2/leak_ss_hot_low_rc -j 1` | 51 | 3 |
-| leak | ff_hot_high_rc | `signoff sim signoff/crossings/crossings.toml leak --corner ff_hot_high_rc --out /work/runs/main/crossings2/leak_ff_hot_high_rc -j 1` | 51 | 3 |
+| clkgen | ff_low_hot | `signoff sim signoff/crossings/crossings.toml clkgen --corner ff_low_hot --out /work/runs/int/crossings/clkgen_ff_low_hot -j 1` | 91667 | 357 |
+| clkgen | ss_hot_low_rc | `signoff sim signoff/crossings/crossings.toml clkgen --corner ss_hot_low_rc --out /work/runs/int/crossings/clkgen_ss_hot_low_rc -j 1` | 90402 | 328 |
+| clkgen | ff_hot_high_rc | `signoff sim signoff/crossings/crossings.toml clkgen --corner ff_hot_high_rc --out /work/runs/int/crossings/clkgen_ff_hot_high_rc -j 1` | 97397 | 428 |
+| f100 | ff_low_hot | `signoff sim signoff/crossings/crossings.toml f100 --corner ff_low_hot --out /work/runs/int/crossings/f100_ff_low_hot -j 1` | 11412 | 210 |
+| f100 | ss_hot_low_rc | `signoff sim signoff/crossings/crossings.toml f100 --corner ss_hot_low_rc --out /work/runs/int/crossings/f100_ss_hot_low_rc -j 1` | 10866 | 186 |
+| f100 | ff_hot_high_rc | `signoff sim signoff/crossings/crossings.toml f100 --corner ff_hot_high_rc --out /work/runs/int/crossings/f100_ff_hot_high_rc -j 1` | 11952 | 209 |
+| f320 | ff_low_hot | `signoff sim signoff/crossings/crossings.toml f320 --corner ff_low_hot --out /work/runs/int/crossings/f320_ff_low_hot -j 1` | 16614 | 313 |
+| f320 | ss_hot_low_rc | `signoff sim signoff/crossings/crossings.toml f320 --corner ss_hot_low_rc --out /work/runs/int/crossings/f320_ss_hot_low_rc -j 1` | 15800 | 283 |
+| f320 | ff_hot_high_rc | `signoff sim signoff/crossings/crossings.toml f320 --corner ff_hot_high_rc --out /work/runs/int/crossings/f320_ff_hot_high_rc -j 1` | 18007 | 316 |
+| wake | ff_low_hot | `signoff sim signoff/crossings/crossings.toml wake --corner ff_low_hot --out /work/runs/int/crossings/wake_ff_low_hot -j 1` | 13476 | 227 |
+| wake | ss_hot_low_rc | `signoff sim signoff/crossings/crossings.toml wake --corner ss_hot_low_rc --out /work/runs/int/crossings/wake_ss_hot_low_rc -j 1` | 13150 | 226 |
+| wake | ff_hot_high_rc | `signoff sim signoff/crossings/crossings.toml wake --corner ff_hot_high_rc --out /work/runs/int/crossings/wake_ff_hot_high_rc -j 1` | 14355 | 259 |
+| pd | ff_low_hot | `signoff sim signoff/crossings/crossings.toml pd --corner ff_low_hot --out /work/runs/int/crossings/pd_ff_low_hot -j 1` | 27487 | 359 |
+| pd | ss_hot_low_rc | `signoff sim signoff/crossings/crossings.toml pd --corner ss_hot_low_rc --out /work/runs/int/crossings/pd_ss_hot_low_rc -j 1` | 27481 | 378 |
+| pd | ff_hot_high_rc | `signoff sim signoff/crossings/crossings.toml pd --corner ff_hot_high_rc --out /work/runs/int/crossings/pd_ff_hot_high_rc -j 1` | 28007 | 379 |
+| leak | ff_low_hot | `signoff sim signoff/crossings/crossings.toml leak --corner ff_low_hot --out /work/runs/int/crossings/leak_ff_low_hot -j 1` | 51 | 5 |
+| leak | ss_hot_low_rc | `signoff sim signoff/crossings/crossings.toml leak --corner ss_hot_low_rc --out /work/runs/int/crossings/leak_ss_hot_low_rc -j 1` | 51 | 5 |
+| leak | ff_hot_high_rc | `signoff sim signoff/crossings/crossings.toml leak --corner ff_hot_high_rc --out /work/runs/int/crossings/leak_ff_hot_high_rc -j 1` | 51 | 6 |
