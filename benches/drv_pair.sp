@@ -28,7 +28,7 @@ XSWT tond tong 0 0 0 vb vb vb vb 0 swbank
 set num_threads=1
 
 * find the turn-on level
-dc VTONG 0.5 1.4 1m
+dc VTONG 0.5 1.4 5m
 let drain = -i(vtond)
 meas dc turn_on_v when drain=160u
 if turn_on_v < 0.5

@@ -59,15 +59,17 @@ gave divider_start 1 and a gap of 32.9 to 36.0 ps.
 
 Every figure is from the extracted switch bank and driver, with the clock
 generator and every other block on its schematic. The clkgen bench takes its
-rows over nine start cases. The ninth starts CLK4X 20 µs after `run`, and its
-edges come out slower than in the eight running starts (gate fall 93.3 ps
-against 81.9 ps at ss_cold). A rerun of the ninth case alone at ss_cold with
-a 100 ps step limit in place of 1 ns gave the same figures (gate fall 93.6 ps,
-gaps 34.1 to 40.0 ps), so the step limit is not the cause, and the ninth case
-stays in the rows. The second table gives the eight running starts alone. In
-all nine start cases at every corner of the table, no other gate rose above
-5 mV before the first phase 1, and the first phase 1 was 734 to 777 ps wide at
-0.75 V (one CLK4X period is 781 ps).
+rows over nine start cases. The ninth starts CLK4X 20 µs after `run`. Its
+step was bounded only by 1 ns, and with the default tolerances ngspice
+stepped through the gate edges coarsely enough to read them slow (gate fall
+93.3 ps against 81.9 ps at ss_cold). A 100 ps bound did not help, but the
+same case with a 0.3 µs wait and 4 ps steps gave 81.9 ps and gaps of 35.7 to
+38.8 ps, as the running starts do. The clkgen bench now sets trtol=1 and
+reltol=1e-4, and the ninth case then reads 81.9 ps and 35.7 to 38.7 ps at
+ss_cold. The first table was made before that fix and the second gives the
+eight running starts alone. In all nine start cases at every corner of the
+table, no other gate rose above 5 mV before the first phase 1, and the first
+phase 1 was 734 to 777 ps wide at 0.75 V (one CLK4X period is 781 ps).
 
 | Corner | divider_start | gap_min_ps | gap_max_ps (≤ 25) | fall_ps (≤ 80) | rise_ps (≤ 150) |
 |---|---|---|---|---|---|

@@ -56,7 +56,10 @@ sweep of the whole deck in 1 mV steps. The sweep now takes 5 mV steps and the
 transient runs for 20 ns instead of 24 ns, which still leaves four whole
 periods after the first phase at 5.2 ns. The late CLK4X case of the clkgen
 bench now steps at most 10 ns through its 20 µs wait, since the clock source
-sets a breakpoint at every edge after it. At ss_cold every figure came out
-the same to 0.01 ps (gap 101.3 to 120.8 ps over 20 samples, and 34.16 to
-41.23 ps in the late case). Twenty mismatch samples at ss_cold took 110 s of wall time on 8 cores, about 44 s each against 80 s in that CI run,
-and the late case 3 869 points in place of 22 855.
+sets a breakpoint at every edge after it, and the bench's tighter tolerances
+(trtol=1, reltol=1e-4) keep the steps short through the gate edges. At
+ss_cold the mismatch figures came out the same to 0.01 ps (gap 101.3 to
+120.8 ps over 20 samples). Twenty mismatch samples at ss_cold took 110 s of
+wall time on 8 cores, about 44 s each against 80 s in that CI run. The late
+case alone took 10 210 points in place of 22 855, and each clkgen corner about
+270 to 330 s alone.
