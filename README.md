@@ -57,56 +57,60 @@ signed off by `signoff/swbank.toml` and `signoff/drv.toml`.
 ## Results
 
 The extracted figures come from `signoff run signoff/meinpathfilter.toml` in
-the `.ci/run` of commit 494fbb8 (a fresh clone with an empty HOME, SIGNOFF
-OPEN, 16 minutes of wall time on 8 cores beside other runs). They run the
+the `.ci/run` of commit 420e328 (a fresh clone with an empty HOME, SIGNOFF
+OPEN, 34 min 52 s of wall time and 190 CPU-minutes on 8 cores). They run the
 drawn switch banks and drivers from their extracted netlists, with the
 bank's generated wire resistance, and every other block on its schematic.
 The schematic figures come from `signoff sim signoff/meinpathfilter.toml
-BENCH --corner C --schematic` on the same commit, where the switch gates
-carry no wiring. `make datasheet` writes every extracted figure at every
-corner to `doc/datasheet.md`. The worst corner is the one nearest to or
-farthest past the limit, and the margin is the distance from the limit
-there, negative where it is missed. The last two rows are the drawn cells'
+BENCH --corner C --schematic` on commit 98cd68c (the same circuit), at the
+extracted run's worst corner, where the switch gates carry only the benches'
+25 fF of route. Those clkgen figures were made before the bench's step
+control was tightened, so their late-start case reads the edges a little
+slow. `make datasheet` writes every extracted figure at every corner to
+`doc/datasheet.md`. The margin is the distance from the limit at the worst
+corner, negative where it is missed. The last two rows are the drawn cells'
 own rows, from `signoff/swbank.toml` and `signoff/drv.toml` in the same CI
 run.
 
 | Row | Figure (bench) | Limit | Schematic, worst | Extracted, tt | Extracted, worst | Margin | Status |
 |---|---|---|---|---|---|---|---|
-| il_100 | insertion loss at 100 MHz (f100) | ≤ 4 dB | 2.90 dB, ff_hot | 2.74 dB | 2.92 dB, ff_hot | 1.08 dB | met |
-| il_320 | insertion loss at 320 MHz (f320) | ≤ 4 dB | 3.19 dB, ff_hot | 3.10 dB | 3.20 dB, ff_hot | 0.80 dB | met |
-| rej_100_lo | rejection 50 MHz below 100 MHz (f100) | ≥ 18 dB | 20.09 dB, ss_hot | 24.34 dB | 19.81 dB, ss_hot | 1.81 dB | met |
-| rej_100_hi | rejection 50 MHz above 100 MHz (f100) | ≥ 18 dB | 18.62 dB, ss_hot | 22.52 dB | 18.27 dB, ss_hot | 0.27 dB | met |
-| rej_320_lo | rejection 50 MHz below 320 MHz (f320) | ≥ 18 dB | 19.76 dB, ss_hot | 24.77 dB | 18.45 dB, ss_hot | 0.45 dB | met |
-| rej_320_hi | rejection 50 MHz above 320 MHz (f320) | ≥ 18 dB | 21.35 dB, ss_hot | 26.14 dB | 20.14 dB, ss_hot | 2.14 dB | met |
-| function_tt, function | insertion loss at 180 MHz (f180) | ≤ 4 dB | not run | 2.37 dB | 2.38 dB, ff_hot | 1.62 dB | met |
-| power_320 | supply power at 320 MHz (f320) | ≤ 6 mW | 4.79 mW, tt | 5.80 mW | tt only | 0.20 mW | met |
-| wake_100 | wake-up at 100 MHz (wake) | ≤ 1 µs | not run | 0.16 µs | 0.17 µs, ss_cold | 0.83 µs | met |
-| pd_current | power-down current (pd) | ≤ 4 µA | not run | ff_hot only | 2.15 µA, ff_hot | 1.85 µA | met |
+| il_100 | insertion loss at 100 MHz (f100) | ≤ 4 dB | 2.91 dB, ff_hot | 2.73 dB | 2.95 dB, ff_hot | 1.05 dB | met |
+| il_320 | insertion loss at 320 MHz (f320) | ≤ 4 dB | 3.28 dB, ff_hot | 3.19 dB | 3.28 dB, ff_hot | 0.72 dB | met |
+| rej_100_lo | rejection 50 MHz below 100 MHz (f100) | ≥ 18 dB | 20.48 dB, ss_hot | 24.51 dB | 20.01 dB, ss_hot | 2.01 dB | met |
+| rej_100_hi | rejection 50 MHz above 100 MHz (f100) | ≥ 18 dB | 18.90 dB, ss_hot | 22.63 dB | 18.56 dB, ss_hot | 0.56 dB | met |
+| rej_320_lo | rejection 50 MHz below 320 MHz (f320) | ≥ 18 dB | 20.49 dB, ss_hot | 25.22 dB | 19.45 dB, ss_hot | 1.45 dB | met |
+| rej_320_hi | rejection 50 MHz above 320 MHz (f320) | ≥ 18 dB | 22.19 dB, ss_hot | 26.75 dB | 21.40 dB, ss_hot | 3.40 dB | met |
+| function_tt, function | insertion loss at 180 MHz (f180) | ≤ 4 dB | 2.44 dB, ff_hot | 2.40 dB | 2.47 dB, ff_hot | 1.53 dB | met |
+| power_320 | supply power at 320 MHz (f320) | ≤ 6 mW | 4.90 mW, tt | 5.93 mW | tt only | 0.07 mW | met |
+| wake_100 | wake-up at 100 MHz (wake) | ≤ 1 µs | 0.17 µs, ss_cold | 0.15 µs | 0.17 µs, ss_cold | 0.83 µs | met |
+| pd_current | power-down current (pd) | ≤ 4 µA | 2.06 µA, ff_hot | ff_hot only | 2.06 µA, ff_hot | 1.94 µA | met |
 | divider_start | first phase to rise (clkgen) | 1 | 1 at every corner | 1 | 1 at every corner | | met |
-| il_434 (stretch) | insertion loss at 434 MHz (f434) | ≤ 5 dB | not run | 4.06 dB | 4.06 dB, tt | 0.94 dB | met |
-| gate_gap_min | smallest gap between switch gates at 0.75 V (clkgen) | ≥ 0 ps | 10.70 ps, ff_hot | 26.61 ps | 17.50 ps, ff_hot | 17.50 ps | met |
-| gate_gap_max | largest gap between switch gates at 0.75 V (clkgen) | ≤ 25 ps | 72.73 ps, ss_cold | 31.01 ps | 92.12 ps, ss_cold | −67.12 ps | open |
-| gate_gap_mismatch_min | smallest gap at the switch's turn-on level, 20 samples (clkgen_mc) | ≥ 0 ps | not run | ff_hot only | 36.12 ps, ff_hot | 36.12 ps | met |
-| gate_gap_mismatch_max | largest gap at the switch's turn-on level, 20 samples (clkgen_mc) | ≤ 25 ps | not run | ss_cold only | 171.4 ps, ss_cold | −146.4 ps | open |
-| gate_fall | switch-gate fall, 10 to 90 % (clkgen) | ≤ 80 ps | 80.17 ps, ss_hot | 78.78 ps | 98.21 ps, ss_hot | −18.21 ps | open |
-| gate_rise | switch-gate rise, 10 to 90 % (clkgen) | ≤ 150 ps | 147.05 ps, ss_cold | 141.34 ps | 187.29 ps, ss_cold | −37.29 ps | open |
-| pd_nodes | worst clkgen node from its rail in power-down (pd) | ≤ 50 mV | not run | 0.001 mV | 0.24 mV, ff_hot | 49.76 mV | met |
-| pd_leak_budget | drivers and clkgen leakage in power-down (leak) | ≤ 0.8 µA | not run | ff_hot only | 0.75 µA, ff_hot | 0.05 µA | met |
+| il_434 (stretch) | insertion loss at 434 MHz (f434) | ≤ 5 dB | 4.36 dB, ff_hot | 4.06 dB | 4.36 dB, ff_hot | 0.64 dB | met |
+| gate_gap_min | smallest gap between switch gates at 0.75 V (clkgen) | ≥ 0 ps | 0.54 ps, ff_hot | 17.17 ps | 3.73 ps, ff_hot | 3.73 ps | met |
+| gate_gap_max | largest gap between switch gates at 0.75 V (clkgen) | ≤ 25 ps | 28.78 ps, ss_cold | 19.23 ps | 39.05 ps, ss_cold | −14.05 ps | open |
+| gate_gap_mismatch_min | smallest gap at the switch's turn-on level, 20 samples (clkgen_mc) | ≥ 0 ps | 11.27 ps, ff_hot | ff_hot only | 18.24 ps, ff_hot | 18.24 ps | met |
+| gate_gap_mismatch_max | largest gap at the switch's turn-on level, 20 samples (clkgen_mc) | ≤ 25 ps | 91.09 ps, ss_cold | ss_cold only | 120.83 ps, ss_cold | −95.83 ps | open |
+| gate_fall | switch-gate fall, 10 to 90 % (clkgen) | ≤ 80 ps | 80.54 ps, ss_hot | 70.00 ps | 89.78 ps, ss_hot | −9.78 ps | open |
+| gate_rise | switch-gate rise, 10 to 90 % (clkgen) | ≤ 150 ps | 150.01 ps, ss_cold | 133.48 ps | 183.95 ps, ss_cold | −33.95 ps | open |
+| pd_nodes | worst clkgen node from its rail in power-down (pd) | ≤ 50 mV | 0.24 mV, ff_hot | 0.001 mV | 0.24 mV, ff_hot | 49.76 mV | met |
+| pd_leak_budget | drivers and clkgen leakage in power-down (leak) | ≤ 0.8 µA | 0.47 µA, ff_hot | ff_hot only | 0.47 µA, ff_hot | 0.33 µA | met |
 | swbank `ron` | one switch at VB, gate at VDD, with its wires (swbank_ron) | ≤ 7 Ω | not run | 4.60 Ω | 7.30 Ω, ss_hot | −0.30 Ω | open |
-| drv `gate_fall` | one driver on one drawn switch (drv_fall) | ≤ 80 ps | not run | 61.8 ps | 79.0 ps, ss_hot | 1.0 ps | met |
+| drv `gate_fall` | one driver on one drawn switch (drv_fall) | ≤ 80 ps | not run | 61.6 ps | 78.8 ps, ss_hot | 1.2 ps | met |
 
-At tt the clock generator draws 0.90 mW and the eight drivers 5.10 mW with
-the switch-gate charge on the extracted core (clkgen bench, 1.28 GHz). The
-drawn gate wiring costs about 1 mW of power_320 and slows the gates past
-their limits at the slow corners. The note "Gate load of the drawn core"
-gives the driver sizes tried. The rows bw_100, bw_320, nf_320 and
+At tt the retimed clock generator draws 1.03 mW and the eight drivers 5.10 mW
+with the switch-gate charge on the extracted core (clkgen bench, 1.28 GHz).
+The drawn gate wiring slows the gates past their limits at the slow corners,
+and the driver's high-threshold last stage spreads the gap over the corners
+(notes "Gate load of the drawn core" and "Retimed phase outputs of the clock
+generator"). The CI run is over its 30-minute aim on this machine (note
+"Whole-macro runs over their CPU budget"). The rows bw_100, bw_320, nf_320 and
 model_agreement need the LPTV model, and the seq and flow rows need the
 sequencer's own benches. Those, and every open row above, are listed with
 their reasons in `signoff/pending`.
 
 `doc/crossings.md` gives each block at three crossings of the ranges on the
-extracted core, and `doc/offcentre.csv` the gains at fc −/+ 4 and 8 MHz
-(commit 0069b1b, before the high-threshold phase headers).
+extracted core (commit 6e90827), and `doc/offcentre.csv` the gains at
+fc −/+ 4 and 8 MHz (commit 0069b1b, with the first-cut clock generator).
 
 ## Getting started
 
