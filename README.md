@@ -109,7 +109,7 @@ sequencer's own benches. Those, and every open row above, are listed with
 their reasons in `signoff/pending`.
 
 `doc/crossings.md` gives each block at three crossings of the ranges on the
-extracted core (commit 6e90827), and `doc/offcentre.csv` the gains at
+extracted core (commits 98cd68c and 6e90827), and `doc/offcentre.csv` the gains at
 fc −/+ 4 and 8 MHz (commit 0069b1b, with the first-cut clock generator).
 
 ## Getting started
