@@ -110,7 +110,8 @@ their reasons in `signoff/pending`.
 
 `doc/crossings.md` gives each block at three crossings of the ranges on the
 extracted core (commits 98cd68c and 6e90827), and `doc/offcentre.csv` the gains at
-fc −/+ 4 and 8 MHz (commit 0069b1b, with the first-cut clock generator).
+fc −/+ 4 and 8 MHz on the extracted core with the retimed clock generator
+(commit d1650a8).
 
 ## Getting started
 
