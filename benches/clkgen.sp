@@ -65,7 +65,13 @@ while index < 8
   alterparam offset = $&shift
   reset
   echo clkgen: run at offset $&shift s
-  tran 4p 36n 0 4p
+  * The first start also gives the power over its last eight output periods,
+  * so it runs to 36 ns; the others stop after four whole periods.
+  let stop = 21e-9
+  if index = 0
+    let stop = 36e-9
+  end
+  tran 4p $&stop 0 4p
   let tran_points = length(time)
   echo tran_points_$&index = $&tran_points
   let run = v(run)

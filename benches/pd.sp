@@ -1,15 +1,18 @@
 * Power-down current, clocks stopped
 
-* The macro runs at the 100 MHz centre, EN falls at 400 ns, CLK40 stops with
-* it and CLK4X stops 10 ns later, once high and once low. The last 10 us of
+* The macro runs at the 100 MHz centre, EN falls at 250 ns, CLK40 stops with
+* it and CLK4X stops 10 ns later, once high and once low. The wake bench
+* finds the output within 1 dB of its final level at most 0.17 us after EN
+* rises, so the macro stops from a steady run. The last 10 us of
 * the 50 us hold give the current and the distance of each clock generator
 * node from its nearer rail.
 .include macro_rig.inc
-.param fc=100e6 tone_lo=0 tone_mid=0 tone_hi=0 t_en=20n t_off=400n
-.param c40_pulses=16 c4_pulses=164
+.param fc=100e6 tone_lo=0 tone_mid=0 tone_hi=0 t_en=20n t_off=250n
+.param c40_pulses=10 c4_pulses=104
 
-* No tone runs, so the solver may take 10 ns steps through the hold. The clock
-* edges still set their own breakpoints while the macro runs.
+* No tone runs, so the solver may take 100 ns steps through the hold, where
+* nothing switches. The clock edges still set their own breakpoints while the
+* macro runs.
 
 .control
 set num_threads=1
@@ -21,7 +24,7 @@ set wr_vecnames
 foreach level 0 1
   alterparam c4_stop_high = $level
   reset
-  tran 1n 50.4u 0 10n
+  tran 1n 50.25u 0 100n
   let tran_points = length(time)
   echo tran_points_clock_high_$level = $&tran_points
   let vdd = v(vdd)

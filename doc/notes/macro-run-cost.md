@@ -63,3 +63,42 @@ ss_cold the mismatch figures came out the same to 0.01 ps (gap 101.3 to
 wall time on 8 cores, about 44 s each against 80 s in that CI run. The late
 case alone took 10 210 points in place of 22 855, and each clkgen corner about
 270 to 330 s alone.
+
+## Still over 30 minutes
+
+The `.ci/run` of commit 420e328 still took 34 min 52 s of wall time and 190
+CPU-minutes. Its spec stage took 1647 s and its fault stage 334 s. The fault
+stage runs the pd bench at ff_hot alone, after the spec stage. Each run's time,
+from its folder under `build/signoff/meinpathfilter/`, shows three causes:
+
+| Cause | Seen in that run |
+|---|---|
+| The pd bench ran the macro for 400 ns before EN fell, and stepped at most 10 ns through its 50 µs hold | 13 763 and 13 787 points at tt, of which about 8 500 a run were spent while the macro ran and 4 540 in the hold; 330 to 466 s for each corner, and 326 s alone in the fault stage |
+| Every clkgen start ran for 36 ns in 4 ps steps, though only the first start's power needs that long | about 10 100 points for each of the eight starts and 10 210 for the late start; 492 to 535 s for each corner |
+| The pd runs at tt, ss_cold and ss_hot started last, after the 40 mismatch samples, and ran for about 360 s after every other run had ended | the spec stage ended 1647 s after it started, against about 1425 s for its CPU time spread over 8 cores |
+
+The fixes:
+
+- EN now falls at 250 ns. This is 80 ns after the slowest wake-up of the wake
+  bench (0.17 µs), and CLK40 and CLK4X stop at the same times relative to EN
+  as before.
+- The hold steps at most 100 ns, since nothing switches in it. The hold is
+  still 50 µs long, and the current is still taken from its last 10 µs.
+- The first clkgen start still runs for 36 ns. The other seven stop at 21 ns,
+  and the measurement takes the last four whole periods of each start. So the
+  first period after a start is among those judged.
+- The rows pd_nodes and pd_leak_budget now stand before the gate rows.
+
+These cuts left the figures unchanged. The clkgen records of that CI run,
+cut to 21 ns and measured over four periods, give the same gaps and edges
+within 0.2 ps. gap_max is 19.43 ps against 19.23 ps at tt, because the first
+period now counts, and the same values elsewhere. The new pd deck gives
+2.058 µA and 0.236 mV at ff_hot, against 2.058 µA and 0.24 mV. It takes
+5 964 and 5 976 points, and the clkgen bench at ss_cold takes 61 650 points
+in place of about 91 000.
+
+| Figure | Command |
+|---|---|
+| pd at ff_hot | `signoff sim signoff/meinpathfilter.toml pd --corner ff_hot` |
+| clkgen at ss_cold | `signoff sim signoff/meinpathfilter.toml clkgen --corner ss_cold` |
+| the cut records | `python3 -m meas.clock --periods 4` on the records of the CI run of 420e328, with starts 1 to 7 cut at 21 ns |
