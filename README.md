@@ -57,8 +57,8 @@ signed off by `signoff/swbank.toml` and `signoff/drv.toml`.
 ## Results
 
 The extracted figures come from `signoff run signoff/meinpathfilter.toml` in
-the `.ci/run` of commit 420e328 (a fresh clone with an empty HOME, SIGNOFF
-OPEN, 34 min 52 s of wall time and 190 CPU-minutes on 8 cores). They run the
+the `.ci/run` of commit 1a91550 (a fresh clone with an empty HOME, SIGNOFF
+OPEN, 24 min 20 s of wall time and 158 CPU-minutes on 8 cores). They run the
 drawn switch banks and drivers from their extracted netlists, with the
 bank's generated wire resistance, and every other block on its schematic.
 The schematic figures come from `signoff sim signoff/meinpathfilter.toml
@@ -67,7 +67,7 @@ extracted run's worst corner, where the switch gates carry only the benches'
 25 fF of route. Those clkgen figures were made before the bench's step
 control was tightened, so their late-start case reads the edges a little
 slow. `make datasheet` writes every extracted figure at every corner to
-`doc/datasheet.md`. The margin is the distance from the limit at the worst
+`doc/datasheet.md`, here from the same CI run. The margin is the distance from the limit at the worst
 corner, negative where it is missed. The last two rows are the drawn cells'
 own rows, from `signoff/swbank.toml` and `signoff/drv.toml` in the same CI
 run.
@@ -87,11 +87,11 @@ run.
 | divider_start | first phase to rise (clkgen) | 1 | 1 at every corner | 1 | 1 at every corner | | met |
 | il_434 (stretch) | insertion loss at 434 MHz (f434) | ≤ 5 dB | 4.36 dB, ff_hot | 4.06 dB | 4.36 dB, ff_hot | 0.64 dB | met |
 | gate_gap_min | smallest gap between switch gates at 0.75 V (clkgen) | ≥ 0 ps | 0.54 ps, ff_hot | 17.17 ps | 3.73 ps, ff_hot | 3.73 ps | met |
-| gate_gap_max | largest gap between switch gates at 0.75 V (clkgen) | ≤ 25 ps | 28.78 ps, ss_cold | 19.23 ps | 39.05 ps, ss_cold | −14.05 ps | open |
+| gate_gap_max | largest gap between switch gates at 0.75 V (clkgen) | ≤ 25 ps | 28.78 ps, ss_cold | 19.43 ps | 39.05 ps, ss_cold | −14.05 ps | open |
 | gate_gap_mismatch_min | smallest gap at the switch's turn-on level, 20 samples (clkgen_mc) | ≥ 0 ps | 11.27 ps, ff_hot | ff_hot only | 18.24 ps, ff_hot | 18.24 ps | met |
 | gate_gap_mismatch_max | largest gap at the switch's turn-on level, 20 samples (clkgen_mc) | ≤ 25 ps | 91.09 ps, ss_cold | ss_cold only | 120.83 ps, ss_cold | −95.83 ps | open |
 | gate_fall | switch-gate fall, 10 to 90 % (clkgen) | ≤ 80 ps | 80.54 ps, ss_hot | 70.00 ps | 89.78 ps, ss_hot | −9.78 ps | open |
-| gate_rise | switch-gate rise, 10 to 90 % (clkgen) | ≤ 150 ps | 150.01 ps, ss_cold | 133.48 ps | 183.95 ps, ss_cold | −33.95 ps | open |
+| gate_rise | switch-gate rise, 10 to 90 % (clkgen) | ≤ 150 ps | 150.01 ps, ss_cold | 133.48 ps | 183.96 ps, ss_cold | −33.96 ps | open |
 | pd_nodes | worst clkgen node from its rail in power-down (pd) | ≤ 50 mV | 0.24 mV, ff_hot | 0.001 mV | 0.24 mV, ff_hot | 49.76 mV | met |
 | pd_leak_budget | drivers and clkgen leakage in power-down (leak) | ≤ 0.8 µA | 0.47 µA, ff_hot | ff_hot only | 0.47 µA, ff_hot | 0.33 µA | met |
 | swbank `ron` | one switch at VB, gate at VDD, with its wires (swbank_ron) | ≤ 7 Ω | not run | 4.60 Ω | 7.30 Ω, ss_hot | −0.30 Ω | open |
@@ -102,8 +102,8 @@ with the switch-gate charge on the extracted core (clkgen bench, 1.28 GHz).
 The drawn gate wiring slows the gates past their limits at the slow corners,
 and the driver's high-threshold last stage spreads the gap over the corners
 (notes "Gate load of the drawn core" and "Retimed phase outputs of the clock
-generator"). The CI run is over its 30-minute aim on this machine (note
-"Whole-macro runs over their CPU budget"). The rows bw_100, bw_320, nf_320 and
+generator"). The CI run keeps within its 30-minute aim since the pd and
+clkgen benches were cut (note "Whole-macro runs over their CPU budget"). The rows bw_100, bw_320, nf_320 and
 model_agreement need the LPTV model, and the seq and flow rows need the
 sequencer's own benches. Those, and every open row above, are listed with
 their reasons in `signoff/pending`.

@@ -20,14 +20,14 @@ a row does not name is shown as not run.
 | function | Whole macro woken by its sequencer, insertion loss at a 180 MHz centre, every corner | ≤ 4 dB | 2.405 | 2.135 | 2.135 | 2.47 | extracted swbank and drv |
 | divider_start | The first switch phase to rise after the sequencer starts the divider (phases are numbered 1 to 4) | = 1  | 1 | 1 | 1 | 1 | extracted swbank and drv |
 | il_434 | Insertion loss at a 434 MHz centre, extracted core | ≤ 5 dB | 4.063 | 3.558 | 3.688 | 4.359 | extracted swbank and drv |
-| gate_gap_min | Smallest gap between adjacent switch gates at 0.75 V, eight run offsets and a late CLK4X | ≥ 0 ps | 17.22 | 34.16 | 33.53 | 3.755 | extracted swbank and drv |
-| gate_gap_max | Largest gap between adjacent switch gates at 0.75 V | ≤ 25 ps | 19.23 | 41.23 | 42.52 | 6.687 | extracted swbank and drv |
-| gate_fall | Slowest switch-gate fall, 10 to 90 percent | ≤ 80 ps | 75.1 | 93.3 | 101.5 | 72.21 | extracted swbank and drv |
-| gate_rise | Slowest switch-gate rise, 10 to 90 percent | ≤ 150 ps | 137.3 | 188.9 | 179 | 125.7 | extracted swbank and drv |
-| gate_gap_mismatch_min | Smallest gap between adjacent switch gates at the switch's own turn-on level, 20 mismatch samples | ≥ 0 ps | not run | not run | not run | 18.24 | extracted swbank and drv |
-| gate_gap_mismatch_max | Largest gap between adjacent switch gates at the switch's own turn-on level, 20 mismatch samples | ≤ 25 ps | not run | 120.8 | not run | not run | extracted swbank and drv |
 | pd_nodes | Worst clock generator node's distance from its nearer rail in power-down, CLK4X stopped high and low | ≤ 50 mV | 0.001006 | 0.0001536 | 0.004678 | 0.2364 | extracted swbank and drv |
 | pd_leak_budget | Leakage of the eight drivers and the clock generator in power-down, each block on its own supply | ≤ 0.8 uA | not run | not run | not run | 0.4673 | extracted swbank and drv |
+| gate_gap_min | Smallest gap between adjacent switch gates at 0.75 V, eight run offsets and a late CLK4X | ≥ 0 ps | 17.17 | 35.68 | 34.61 | 3.725 | extracted swbank and drv |
+| gate_gap_max | Largest gap between adjacent switch gates at 0.75 V | ≤ 25 ps | 19.43 | 39.05 | 37.9 | 5.512 | extracted swbank and drv |
+| gate_fall | Slowest switch-gate fall, 10 to 90 percent | ≤ 80 ps | 70 | 81.92 | 89.78 | 68.45 | extracted swbank and drv |
+| gate_rise | Slowest switch-gate rise, 10 to 90 percent | ≤ 150 ps | 133.5 | 184 | 172.5 | 122.9 | extracted swbank and drv |
+| gate_gap_mismatch_min | Smallest gap between adjacent switch gates at the switch's own turn-on level, 20 mismatch samples | ≥ 0 ps | not run | not run | not run | 18.24 | extracted swbank and drv |
+| gate_gap_mismatch_max | Largest gap between adjacent switch gates at the switch's own turn-on level, 20 mismatch samples | ≤ 25 ps | not run | 120.8 | not run | not run | extracted swbank and drv |
 
 ![Switch gates](plots/switch_gates.png)
 

@@ -97,8 +97,29 @@ period now counts, and the same values elsewhere. The new pd deck gives
 5 964 and 5 976 points, and the clkgen bench at ss_cold takes 61 650 points
 in place of about 91 000.
 
+The `.ci/run` of commit 1a91550, in a fresh clone with an empty HOME, took
+24 min 20 s of wall time and 158 CPU-minutes. Its spec stage took 1161 s and
+its fault stage 195 s, and every figure matched that of 420e328 within 0.2 ps
+and 0.001 mV. Each run's time points and its time under the 8-wide load of
+that spec stage:
+
+| Bench | Time points at tt, ss_cold, ss_hot, ff_hot | Seconds at each corner |
+|---|---|---|
+| f100 | 11 892, 11 562, 10 906, 11 971 | 209, 220, 194, 211 |
+| f180 | 16 586, 15 629, 14 990, 16 733 | 320, 280, 253, 318 |
+| f320 | 17 711, 16 299, 15 758, 17 974 | 369, 349, 316, 379 |
+| f434 | 19 890, 18 699, 17 501, 21 185 | 435, 397, 336, 444 |
+| wake | 14 097, 14 088, 13 141, 14 342 | 271, 258, 243, 254 |
+| pd, both runs | 11 741, 12 416, 11 671, 11 940 | 205, 220, 205, 191 (189 alone in the fault stage) |
+| clkgen, nine starts | 63 070, 61 640, 60 830, 65 783 | 262, 237, 244, 272 |
+| clkgen_mc, 40 samples | 5 282 each | 1245 in all |
+
+A whole-macro point costs about 20 ms under that load (f320 at tt: 17 711
+points in 369 s), and a clkgen point about 4 ms.
+
 | Figure | Command |
 |---|---|
+| the CI figures | `bash .ci/run` in a fresh clone of 1a91550 with an empty HOME; times from each run folder under `build/signoff/meinpathfilter/` |
 | pd at ff_hot | `signoff sim signoff/meinpathfilter.toml pd --corner ff_hot` |
 | clkgen at ss_cold | `signoff sim signoff/meinpathfilter.toml clkgen --corner ss_cold` |
 | the cut records | `python3 -m meas.clock --periods 4` on the records of the CI run of 420e328, with starts 1 to 7 cut at 21 ns |
