@@ -67,8 +67,8 @@ extracted run's worst corner, where the switch gates carry only the benches'
 25 fF of route. Those clkgen figures were made before the bench's step
 control was tightened, so their late-start case reads the edges a little
 slow. `make datasheet` writes every extracted figure at every corner to
-`doc/datasheet.md`, here from the same CI run. The margin is the distance from the limit at the worst
-corner, negative where it is missed. The last two rows are the drawn cells'
+`doc/datasheet.md`, here from the same CI run. The margin is the distance
+from the limit at the worst corner, negative where it is missed. The last two rows are the drawn cells'
 own rows, from `signoff/swbank.toml` and `signoff/drv.toml` in the same CI
 run.
 
@@ -103,7 +103,8 @@ The drawn gate wiring slows the gates past their limits at the slow corners,
 and the driver's high-threshold last stage spreads the gap over the corners
 (notes "Gate load of the drawn core" and "Retimed phase outputs of the clock
 generator"). The CI run keeps within its 30-minute aim since the pd and
-clkgen benches were cut (note "Whole-macro runs over their CPU budget"). The rows bw_100, bw_320, nf_320 and
+clkgen benches were cut (note "Whole-macro runs over their CPU budget").
+The rows bw_100, bw_320, nf_320 and
 model_agreement need the LPTV model, and the seq and flow rows need the
 sequencer's own benches. Those, and every open row above, are listed with
 their reasons in `signoff/pending`.
