@@ -29,4 +29,12 @@ RS vemf rf_in 50
 RL rf_out 0 50
 CL rf_out 0 1p
 
-XDUT rf_in rf_out clk4x clk40 en rst_n ready vdd 0 meinpathfilter fc={fc}
+* Ground the macro's pin through r_ground and l_ground, which leave the RF
+* ground ideal by default. The ground-pin case sets them (Design review,
+* R27) while the ports keep the ideal ground. A zero resistor draws an
+* ngspice warning, so the default is 1 uohm.
+.param r_ground=1u l_ground=0
+RGND vss_pin ground_mid {r_ground}
+LGND ground_mid 0 {l_ground}
+
+XDUT rf_in rf_out clk4x clk40 en rst_n ready vdd vss_pin meinpathfilter fc={fc}

@@ -16,7 +16,33 @@ def spacing_label(spacing):
     return text.replace(".", "p")
 
 
-def measure(time, columns, fc, offset, window, power, offsets=()):
+def crossing(points, drop):
+    # first offset, walking out from fc, where the gain falls drop dB below fc
+    inner_offset, inner_gain = 0.0, 0.0
+    for spacing, gain in points:
+        if gain <= -drop:
+            return inner_offset + (spacing - inner_offset) * (-drop - inner_gain) / (gain - inner_gain)
+        inner_offset, inner_gain = spacing, gain
+    return None
+
+
+def width(offsets, lower, upper, drop=3.0):
+    """Width between the drop-dB points below and above fc, in Hz.
+
+    Gains are relative to fc, in dB, and are interpolated linearly in dB
+    between the tones on each side.
+    """
+    order = sorted(range(len(offsets)), key=lambda index: offsets[index])
+    spacings = [offsets[index] for index in order]
+    below = crossing(zip(spacings, [lower[index] for index in order]), drop)
+    above = crossing(zip(spacings, [upper[index] for index in order]), drop)
+    if below is None or above is None:
+        side = "below" if below is None else "above"
+        raise MeasError(f"the gain never falls {drop:g} dB {side} fc within the offsets")
+    return below + above
+
+
+def measure(time, columns, fc, offset, window, power, offsets=(), band=False):
     # check the tones and the window
     if fc <= 0:
         raise MeasError(f"--fc must be positive, not {fc:g}")
@@ -60,6 +86,12 @@ def measure(time, columns, fc, offset, window, power, offsets=()):
     for index, label in enumerate(labels):
         values[f"rel_lo{label}_db"] = gains[first + 2 * index] - gains[0]
         values[f"rel_hi{label}_db"] = gains[first + 2 * index + 1] - gains[0]
+    if band:
+        if not offsets:
+            raise MeasError("--width needs --offsets")
+        lower = [values[f"rel_lo{label}_db"] for label in labels]
+        upper = [values[f"rel_hi{label}_db"] for label in labels]
+        values["bw3_mhz"] = width(offsets, lower, upper) / 1e6
     if power:
         points, vdd = wave.cut(time, columns["vdd"], *edges)
         _, idd = wave.cut(time, columns["idd"], *edges)
@@ -81,6 +113,7 @@ def main(argv=None):
     parser.add_argument("--window", type=float, required=True)
     parser.add_argument("--offsets", type=spacings, default=[])
     parser.add_argument("--power", action="store_true")
+    parser.add_argument("--width", action="store_true", help="3 dB width from the offsets, relative to the gain at fc")
     parser.add_argument("--file", default="filter.txt")
     options = parser.parse_args(argv)
 
@@ -88,7 +121,8 @@ def main(argv=None):
     report.progress(f"reading {options.file}")
     names = ["vemf", "vout"] + (["vdd", "idd"] if options.power else [])
     time, columns = wave.read(path, names)
-    values = measure(time, columns, options.fc, options.offset, options.window, options.power, options.offsets)
+    values = measure(time, columns, options.fc, options.offset, options.window, options.power, options.offsets,
+                     options.width)
     report.figures(values)
 
 

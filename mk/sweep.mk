@@ -1,10 +1,11 @@
 # Design sweeps on transistors
 
-.PHONY: sweep offcentre crossings drv-pair
+.PHONY: sweep offcentre crossings drv-pair groundpin
 
 SWEEP_OUT ?= build/sweep
 OFFCENTRE_OUT ?= build/offcentre
 CROSSINGS_OUT ?= build/crossings
+GROUNDPIN_OUT ?= build/groundpin
 PIN ?=
 SWEEP_JOBS ?= 3
 JOBS ?= 3
@@ -17,9 +18,13 @@ CROSSINGS_FLAGS ?=
 sweep: build
 	$(PYTHON) scripts/sweep.py --out $(SWEEP_OUT) --table doc/sweep.csv --reuse -j $(SWEEP_JOBS)
 
-# Run the committed design at fc -/+ 4 and 8 MHz
+# Run the committed design at fc -/+ 2, 4 and 6 MHz
 offcentre: build
 	$(PYTHON) scripts/offcentre.py --out $(OFFCENTRE_OUT) --table doc/offcentre.csv $(if $(PIN),--pin $(PIN)) $(OFFCENTRE_FLAGS) -j $(JOBS)
+
+# Run f100 and f320 at ss_hot with a resistance and inductance in VSS
+groundpin: build
+	$(PYTHON) scripts/groundpin.py --out $(GROUNDPIN_OUT) --table doc/groundpin.csv -j $(JOBS)
 
 # Run the shortest bench of each block at the crossings
 crossings: build

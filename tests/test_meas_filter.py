@@ -236,3 +236,39 @@ def test_refuses_missing_offset_tone(tmp_path):
     print("refusing a source without the +8 MHz tone")
     write_tones(tmp_path, five_tones([0.7, 0.35, 0.5, 0.2, 0.1])[:4], stop=300e-9)
     check_refusal(run_module(tmp_path, *FIVE, "--offsets", "4e6,8e6"), "vemf carries no tone at 1.08e+08 Hz")
+
+
+def seven_tones(gains):
+    spacings = [0, -2e6, 2e6, -4e6, 4e6, -6e6, 6e6]
+    return [(FC + spacing, gain, 0.7 * index) for index, (spacing, gain) in enumerate(zip(spacings, gains))]
+
+
+@pytest.mark.parametrize("skew", [1, -1])
+def test_width(tmp_path, monkeypatch, capsys, skew):
+    print(f"seven tones, the band {'above' if skew > 0 else 'below'} fc wider")
+    # relative gains in dB at 2, 4 and 6 MHz: the wide side crosses -3 dB at 5 MHz, the narrow one at 3 MHz
+    wide = [-1.0, -2.0, -4.0]
+    narrow = [-2.0, -4.0, -9.0]
+    lower, upper = (narrow, wide) if skew > 0 else (wide, narrow)
+    gains = [0.7]
+    for below, above in zip(lower, upper):
+        gains += [0.7 * 10 ** (below / 20), 0.7 * 10 ** (above / 20)]
+    write_tones(tmp_path, seven_tones(gains), stop=550e-9)
+    values = measure(monkeypatch, capsys, tmp_path, "--fc", "100e6", "--offset", "0",
+                     "--offsets", "2e6,4e6,6e6", "--window", "500e-9", "--width")
+    assert values["bw3_mhz"] == pytest.approx(8.0, rel=1e-3)
+
+
+def test_width_within_first_tone():
+    print("a crossing inside the first offset is interpolated from fc itself")
+    assert meas_filter.width([2e6], [-6.0], [-3.0]) == pytest.approx(3e6)
+
+
+def test_width_not_reached(tmp_path, monkeypatch, capsys):
+    print("a band wider than the offsets fails")
+    gains = [0.7] + [0.7 * 10 ** (-1.0 / 20)] * 6
+    write_tones(tmp_path, seven_tones(gains), stop=550e-9)
+    done = run_module(tmp_path, "--fc", "100e6", "--offset", "0", "--offsets", "2e6,4e6,6e6",
+                      "--window", "500e-9", "--width")
+    assert done.returncode != 0
+    assert "never falls 3 dB" in done.stderr + done.stdout
