@@ -32,12 +32,15 @@ XDRV6 ph2 g6 vddd 0 drv
 XDRV7 ph3 g7 vddd 0 drv
 XDRV8 ph4 g8 vddd 0 drv
 
-* Both banks load the gates, with their RF and baseband nodes at VB as in
-* the running filter.
-XSW1 vb g1 g2 g3 g4 vb vb vb vb 0 swbank
-XSW2 vb g5 g6 g7 g8 vb vb vb vb 0 swbank
+* Both banks load the gates through their wires, with their RF and baseband
+* nodes at VB as in the running filter. The gates are read at the bank's pins
+* (gate1 to gate8), at the far end of each gate path.
+XW1 vb d1 vb vb vb vb s11 s12 s13 s14 g1 g2 g3 g4 gate1 gate2 gate3 gate4 swbank_wires
+XSW1 d1 gate1 gate2 gate3 gate4 s11 s12 s13 s14 0 swbank
+XW2 vb d2 vb vb vb vb s21 s22 s23 s24 g5 g6 g7 g8 gate5 gate6 gate7 gate8 swbank_wires
+XSW2 d2 gate5 gate6 gate7 gate8 s21 s22 s23 s24 0 swbank
 
-* wire loads
+* wire loads, each gate route on its driver's output
 CPH1 ph1 0 40f
 CPH2 ph2 0 40f
 CPH3 ph3 0 40f
@@ -56,7 +59,7 @@ CRUN running 0 5f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vddc) v(run) v(running) v(g1) v(g2) v(g3) v(g4) v(g5) v(g6) v(g7) v(g8) i(vddc) i(vddd)
+save v(vddc) v(run) v(running) v(gate1) v(gate2) v(gate3) v(gate4) v(gate5) v(gate6) v(gate7) v(gate8) i(vddc) i(vddd)
 
 * step run across one CLK4X period
 let index = 0
@@ -75,14 +78,14 @@ while index < 8
   let tran_points = length(time)
   echo tran_points_$&index = $&tran_points
   let run = v(run)
-  let g1 = v(g1)
-  let g2 = v(g2)
-  let g3 = v(g3)
-  let g4 = v(g4)
-  let g5 = v(g5)
-  let g6 = v(g6)
-  let g7 = v(g7)
-  let g8 = v(g8)
+  let g1 = v(gate1)
+  let g2 = v(gate2)
+  let g3 = v(gate3)
+  let g4 = v(gate4)
+  let g5 = v(gate5)
+  let g6 = v(gate6)
+  let g7 = v(gate7)
+  let g8 = v(gate8)
   wrdata clkgen_{$&index}.txt run g1 g2 g3 g4 g5 g6 g7 g8
 
   * time running, power over the last eight output periods, current before run
@@ -116,14 +119,14 @@ tran 2p 21.04u 0 10n
 let tran_points = length(time)
 echo tran_points_late = $&tran_points
 let run = v(run)
-let g1 = v(g1)
-let g2 = v(g2)
-let g3 = v(g3)
-let g4 = v(g4)
-let g5 = v(g5)
-let g6 = v(g6)
-let g7 = v(g7)
-let g8 = v(g8)
+let g1 = v(gate1)
+let g2 = v(gate2)
+let g3 = v(gate3)
+let g4 = v(gate4)
+let g5 = v(gate5)
+let g6 = v(gate6)
+let g7 = v(gate7)
+let g8 = v(gate8)
 wrdata clkgen_8.txt run g1 g2 g3 g4 g5 g6 g7 g8
 meas tran stopped_current avg i(vddc) from=0.5u to=0.99u
 meas tran stopped_driver avg i(vddd) from=0.5u to=0.99u

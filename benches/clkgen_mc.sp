@@ -23,11 +23,15 @@ XDRV6 ph2 g6 vdd 0 drv
 XDRV7 ph3 g7 vdd 0 drv
 XDRV8 ph4 g8 vdd 0 drv
 
-* both banks load the gates, RF and baseband nodes at VB
-XSW1 vb g1 g2 g3 g4 vb vb vb vb 0 swbank
-XSW2 vb g5 g6 g7 g8 vb vb vb vb 0 swbank
+* Both banks load the gates through their wires, with their RF and baseband
+* nodes at VB as in the running filter. The gates are read at the bank's pins
+* (gate1 to gate8), at the far end of each gate path.
+XW1 vb d1 vb vb vb vb s11 s12 s13 s14 g1 g2 g3 g4 gate1 gate2 gate3 gate4 swbank_wires
+XSW1 d1 gate1 gate2 gate3 gate4 s11 s12 s13 s14 0 swbank
+XW2 vb d2 vb vb vb vb s21 s22 s23 s24 g5 g6 g7 g8 gate5 gate6 gate7 gate8 swbank_wires
+XSW2 d2 gate5 gate6 gate7 gate8 s21 s22 s23 s24 0 swbank
 
-* wire loads
+* wire loads, each gate route on its driver's output
 CPH1 ph1 0 40f
 CPH2 ph2 0 40f
 CPH3 ph3 0 40f
@@ -66,19 +70,19 @@ set turn_on = $&turn_on_v
 destroy all
 
 * run one start
-save v(run) v(g1) v(g2) v(g3) v(g4) v(g5) v(g6) v(g7) v(g8)
+save v(run) v(gate1) v(gate2) v(gate3) v(gate4) v(gate5) v(gate6) v(gate7) v(gate8)
 tran 4p 20n 0 4p
 let tran_points = length(time)
 echo tran_points = $&tran_points
 let run = v(run)
-let g1 = v(g1)
-let g2 = v(g2)
-let g3 = v(g3)
-let g4 = v(g4)
-let g5 = v(g5)
-let g6 = v(g6)
-let g7 = v(g7)
-let g8 = v(g8)
-let turn_on = v(g1) * 0 + $turn_on
+let g1 = v(gate1)
+let g2 = v(gate2)
+let g3 = v(gate3)
+let g4 = v(gate4)
+let g5 = v(gate5)
+let g6 = v(gate6)
+let g7 = v(gate7)
+let g8 = v(gate8)
+let turn_on = v(gate1) * 0 + $turn_on
 wrdata clkgen_mc.txt run g1 g2 g3 g4 g5 g6 g7 g8 turn_on
 .endc

@@ -27,6 +27,7 @@ CONTACT_END = 0.06      # diffusion past the last licon of a strip
 DUMMY_GAP = 0.10        # dummy poly to the end of the diffusion
 IMPLANT = 0.125         # nsdm and psdm around diffusion and tap
 NPC_MARGIN = 0.10       # npc around a poly licon
+GATE_LICON_PITCH = 0.34 # licons along each pair's poly bar
 
 # Stripe widths by licon columns: li, met1 and met2 over the diffusion
 LI_WIDTH = {1: 0.17, 2: 0.53, 3: 0.89, 4: 1.25, 6: 1.89}
@@ -57,6 +58,7 @@ GATE_BUS_WIDTH = 0.50
 GATE_BUS_SPACE = 1.20
 SHIELD_WIDTH = 0.30
 RISER_WIDTH = 0.14
+GATE_LICONS = 1                     # on each pair's poly bar
 BASEBAND_WIDTH = 5.0
 BASEBAND_SPACE = 0.40
 BASEBAND_GAP = 0.39                 # ring tap to first baseband bus
@@ -208,9 +210,12 @@ def draw(fingers=FINGERS, finger_width=FINGER_WIDTH):
     # Draw each gate contact and its riser to the switch's gate bus
     # Risers stay in minimum-width met1 up to their own bus, which keeps them farthest from the met3
     # buses that they pass under. Every riser crosses the same A strap, so the four gates see the same A.
+    gate_path = {device: {"feed": ring_west, "taps": [], "riser": None, "fingers": 0} for device in range(4)}
     for centre, device in gate_contacts:
-        bank.rect(LICON, centre - 0.085, contact_low, centre + 0.085, contact_high)
-        bank.rect(LI, centre - 0.175, contact_low, centre + 0.175, contact_high)
+        offsets = [GATE_LICON_PITCH * (k - (GATE_LICONS - 1) / 2) for k in range(GATE_LICONS)]
+        for offset in offsets:
+            bank.rect(LICON, centre + offset - 0.085, contact_low, centre + offset + 0.085, contact_high)
+        bank.rect(LI, centre + offsets[0] - 0.165, contact_low, centre + offsets[-1] + 0.165, contact_high)
         bank.rect(MCON, centre - 0.085, contact_low, centre + 0.085, contact_high)
         bank.rect(MET1, centre - 0.13, contact_low - 0.09, centre + 0.13, contact_high + 0.085)
         low, high = gate_bus[device]
@@ -220,6 +225,19 @@ def draw(fingers=FINGERS, finger_width=FINGER_WIDTH):
         bank.rect(VIA1, centre - 0.075, middle - 0.075, centre + 0.075, middle + 0.075)
         bank.rect(MET2, centre - 0.14, middle - 0.185, centre + 0.14, middle + 0.185)
         bank.rect(VIA2, centre - 0.1, middle - 0.1, centre + 0.1, middle + 0.1)
+        path = gate_path[device]
+        path["taps"].append(centre)
+        path["riser"] = middle - (contact_low + contact_high) / 2
+        path["fingers"] += 2
+        path["licons"] = path.get("licons", 0) + GATE_LICONS
+
+    # Count each finger's poly from its outer licon: the rest of the pair's bar, the neck above the
+    # diffusion, and the part over the diffusion
+    bar = (gates[2]["x2"] - gates[1]["x1"] - GATE_LENGTH) / 2 - GATE_LICON_PITCH * (GATE_LICONS - 1) / 2 - 0.085
+    for path in gate_path.values():
+        path.update(bar={"length": bar, "width": bar_high - bar_low},
+                    finger={"neck": bar_low - top, "over": finger_width, "width": GATE_LENGTH})
+    tally["gates"] = [gate_path[device] for device in range(4)]
 
     # Draw the guard ring in p+ tap, li and, on its sides, met1
     ring = [
@@ -272,7 +290,7 @@ def draw(fingers=FINGERS, finger_width=FINGER_WIDTH):
     bank.label(MET1, "VSS", ring_west + RING_WIDTH / 2, top / 2)
 
     tally.update(length=length, strap_length=east - west, a_width=A_STRAP_WIDTH, baseband_width=BASEBAND_WIDTH,
-                 gate_bus_length=length - ring_west)
+                 gate_bus_length=length - ring_west, gate_bus_width=GATE_BUS_WIDTH, riser_width=RISER_WIDTH)
     return bank, tally
 
 

@@ -18,9 +18,19 @@ HEADER = """\
 * across the stripe, over less than one cut pitch, and is left out. At most
 * one switch is on at a time, so the drain side is one resistor, and each of
 * its parts is that of the worst switch.
+*
+* Each gate path runs from the west end of the switch's gate bus, where the
+* route from its driver lands, to the bank's gate pin, which carries all of
+* the bank's extracted gate capacitance. Every finger pair has the same via
+* stack, met1 riser, mcon and poly licons, and every finger the same poly, so
+* each counts its copies in parallel (m). The bus feeds its risers along its
+* length, so each stretch of it counts with the square of the share of the
+* risers beyond it, which gives the mean delay to the fingers. A finger is
+* contacted at one end and loaded along its width, so its part over the
+* diffusion counts a third.
 """
 
-PORTS = "A DRAIN BB1 BB2 BB3 BB4 SOURCE1 SOURCE2 SOURCE3 SOURCE4"
+PORTS = "A DRAIN BB1 BB2 BB3 BB4 SOURCE1 SOURCE2 SOURCE3 SOURCE4 G1 G2 G3 G4 GATE1 GATE2 GATE3 GATE4"
 
 
 def serving(strips, kind, device, key):
@@ -69,6 +79,38 @@ def worst_drain(strips, switches=4):
     counts = {key: min(group(strips, "drain", device, key) for device in range(switches))
               for key in ("licon", "mcon", "via1", "via2")}
     return counts, max(range(switches), key=lambda device: squares(strips, "drain", device))
+
+
+def fed_length(feed, taps):
+    """Length of a bus fed at one end that gives its taps' mean delay, with equal loads on the taps.
+
+    Each stretch counts with the square of the share of the taps beyond it.
+    """
+    if not taps:
+        raise ValueError("a gate bus without taps")
+    positions = sorted(taps, key=lambda x: abs(x - feed))
+    total, last, length = len(positions), feed, 0.0
+    for index, x in enumerate(positions):
+        length += abs(x - last) * ((total - index) / total) ** 2
+        last = x
+    return length
+
+
+def gate_path(path):
+    """Lumped parts of one switch's gate path: the bus, then one copy of each parallel part and its count."""
+    pairs = len(path["taps"])
+    if not pairs or path["riser"] is None or path["fingers"] != 2 * pairs or not path.get("licons"):
+        raise ValueError("a gate path needs its taps, its riser, its licons and two fingers to each tap")
+    finger = path["finger"]
+    return {
+        "bus": fed_length(path["feed"], path["taps"]),
+        "pairs": pairs,
+        "licons": path["licons"],
+        "riser": path["riser"],
+        "fingers": path["fingers"],
+        "bar": (path["bar"]["width"], path["bar"]["length"]),
+        "finger": (finger["width"], finger["neck"] + finger["over"] / 3),
+    }
 
 
 def netlist(tally, command):
@@ -123,6 +165,29 @@ def netlist(tally, command):
             cut(f"RS{n}VIA1", node + "4", node + "5", "mrcvia", group(strips, "source", device, "via1")),
             cut(f"RS{n}VIA2", node + "5", node + "6", "mrcvia2", group(strips, "source", device, "via2")),
             *strap(f"RS{n}", node + "6", node + "7", tally["baseband_width"], tally["baseband_via3"][device], f"BB{n}"),
+        ]
+    # Gate paths, each from its bus's west end to the switch's gate pin
+    for device, path in enumerate(tally["gates"]):
+        n = device + 1
+        node = f"gate{n}_"
+        parts = gate_path(path)
+        pairs, fingers = parts["pairs"], parts["fingers"]
+
+        def poly(name, node1, node2, width, length):
+            return (f"{name} {node1} {node2} sky130_fd_pr__res_generic_po w={width:.3f} l={length:.5f} "
+                    f"m={fingers} mult={fingers}")
+
+        lines += [
+            "",
+            f"* switch {n}, gate bus to {pairs} finger pairs",
+            metal(f"RG{n}M3", f"G{n}", node + "1", "m3", tally["gate_bus_width"], parts["bus"]),
+            cut(f"RG{n}VIA2", node + "1", node + "2", "mrcvia2", pairs),
+            cut(f"RG{n}VIA1", node + "2", node + "3", "mrcvia", pairs),
+            metal(f"RG{n}M1", node + "3", node + "4", "m1", tally["riser_width"], parts["riser"]) + f" m={pairs}",
+            cut(f"RG{n}MCON", node + "4", node + "5", "mrcl1", pairs),
+            cut(f"RG{n}LICON", node + "5", node + "6", "mrcp1", parts["licons"]),
+            poly(f"XRG{n}POB", node + "6", node + "7", *parts["bar"]),
+            poly(f"XRG{n}POF", node + "7", f"GATE{n}", *parts["finger"]),
         ]
     lines += [".ends swbank_wires", ""]
     return "\n".join(lines)

@@ -22,13 +22,19 @@ def strip(kind, device, fingers, licon, run_length=4.0, width=0.6):
             "run": {"length": run_length, "m1": width, "m2": width}}
 
 
+def gate_path(taps=(10.0, 20.0, 30.0, 40.0), riser=5.0, licons=3):
+    return {"feed": 0.0, "taps": list(taps), "riser": riser, "fingers": 2 * len(taps), "licons": licons * len(taps),
+            "bar": {"length": 0.5, "width": 0.27}, "finger": {"neck": 0.15, "over": 6.0, "width": 0.15}}
+
+
 def bank(run_lengths=(4.0, 4.0, 4.0, 4.0)):
     strips = []
     for device, run_length in enumerate(run_lengths):
         strips += [strip("drain", device, 1, 28, run_length) for _ in range(40)]
         strips += [strip("source", device, 2, 56, 3.0, 1.31) for _ in range(20)]
     return {"strips": strips, "strap_length": 120.0, "a_width": 3.0, "baseband_width": 2.5,
-            "a_via3": 1800, "baseband_via3": [1500, 1500, 1500, 1500]}
+            "a_via3": 1800, "baseband_via3": [1500, 1500, 1500, 1500],
+            "gates": [gate_path(riser=5.0 + device) for device in range(4)], "gate_bus_width": 0.5, "riser_width": 0.14}
 
 
 def test_generated_file_is_current(tmp_path):
@@ -90,16 +96,18 @@ def test_netlist_lumps_straps_at_their_centre():
     assert "RS4VIA3 source4_7 BB4 mrcvia3 m=1500.00" in lines
 
 
-# Each finger of the drawn bank has two licon columns of 14 on each side, from 40 up to 52 fingers.
-# Each source strip lands on its 5 um baseband bus through 4 columns of 12 via2 and carries two fingers.
-@pytest.mark.parametrize("fingers, licon, source_via2, drain_via2", [(40, 1120, 960, 560), (52, 1456, 1248, 728)])
-def test_drawn_bank_counts(fingers, licon, source_via2, drain_via2):
-    print(f"drawing the bank with {fingers} fingers under {PYTHON_EXE}")
+# Each finger of the drawn bank has two licon columns on each side, of 14 cuts at 5 um and of 22 at
+# 7.5 um. Each source strip lands on its 5 um baseband bus through 4 columns of 12 via2 and carries
+# two fingers.
+@pytest.mark.parametrize("fingers, width, licon, source_via2, drain_via2",
+                         [(40, 5.0, 1120, 960, 560), (52, 5.0, 1456, 1248, 728), (32, 7.5, 1408, 768, 448)])
+def test_drawn_bank_counts(fingers, width, licon, source_via2, drain_via2):
+    print(f"drawing the bank with {fingers} fingers of {width} um under {PYTHON_EXE}")
     script = (
         "import json, sys\n"
         "sys.path.insert(0, 'layout')\n"
         "import swbank, wires\n"
-        f"bank, tally = swbank.draw(fingers={fingers})\n"
+        f"bank, tally = swbank.draw(fingers={fingers}, finger_width={width})\n"
         "strips = tally['strips']\n"
         "print(json.dumps({kind: {key: [wires.group(strips, kind, device, key) for device in range(4)]\n"
         "                         for key in ('licon', 'via2')} for kind in ('source', 'drain')}))\n"
@@ -118,3 +126,121 @@ def test_missing_switch_fails():
         wires.group(strips, "drain", 1, "licon")
     with pytest.raises(ValueError):
         wires.netlist({"strips": strips, "strap_length": 100.0}, "make layout")
+
+
+# Gate paths
+
+def test_fed_length_counts_the_share_beyond_each_stretch():
+    # Four equal taps 10 um apart: 10 * (16 + 9 + 4 + 1) / 16 um
+    assert wires.fed_length(0.0, [10.0, 20.0, 30.0, 40.0]) == pytest.approx(18.75)
+    assert wires.fed_length(0.0, [40.0, 10.0, 30.0, 20.0]) == pytest.approx(18.75)
+    assert wires.fed_length(50.0, [40.0, 30.0, 20.0, 10.0]) == pytest.approx(18.75)
+
+
+def test_fed_length_of_a_long_even_row_is_a_third():
+    taps = [5.0 + k * 0.1 for k in range(2001)]
+    assert wires.fed_length(0.0, taps) == pytest.approx(5.0 + 200.0 / 3, rel=2e-3)
+
+
+def test_fed_length_is_the_mean_elmore_delay():
+    # One unit of capacitance at each tap and one ohm for each um of bus, taps in no order.
+    taps = [3.0, 17.5, 4.5, 40.0, 22.0, 9.0]
+    feed = -1.0
+    delays = []
+    for tap in taps:
+        delay = 0.0
+        for other in taps:
+            delay += min(tap, other) - feed
+        delays.append(delay)
+    mean = sum(delays) / len(taps)
+    assert wires.fed_length(feed, taps) * len(taps) == pytest.approx(mean)
+
+
+# Typical kit values: sheet ohms and width offsets (um) of met3, met1 and poly, and ohms of one cut
+TYPICAL = {"m3": (0.046, 0.025), "m1": (0.124, 0.039), "po": (48.2, 0.056),
+           "mrcvia2": 3.41, "mrcvia": 4.5, "mrcl1": 9.3, "mrcp1": 145.28}
+
+
+def group_ohms(text, n):
+    """Resistance of switch n's gate path at typical values, from its lines in the netlist."""
+    total, count = 0.0, 0
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or not fields[0].lstrip("X").startswith(f"RG{n}"):
+            continue
+        count += 1
+        values = dict(field.split("=") for field in fields[4:])
+        copies = float(values.get("m", 1))
+        model = fields[3]
+        if model in TYPICAL:
+            total += TYPICAL[model] / copies
+        else:
+            sheet, offset = TYPICAL[model.rsplit("_", 1)[1]]
+            total += sheet * float(values["l"]) / (float(values["w"]) - offset) / copies
+    if count != 8:
+        raise ValueError(f"switch {n} has {count} gate path parts")
+    return total
+
+
+def test_gate_path_lines():
+    lines = wires.netlist(bank(), "make layout").splitlines()
+    assert "RG1M3 G1 gate1_1 sky130_fd_pr__res_generic_m3 w=0.500 l=18.75000" in lines
+    assert "RG1M1 gate1_3 gate1_4 sky130_fd_pr__res_generic_m1 w=0.140 l=5.00000 m=4" in lines
+    assert "RG1LICON gate1_5 gate1_6 mrcp1 m=12.00" in lines
+    assert "XRG1POB gate1_6 gate1_7 sky130_fd_pr__res_generic_po w=0.270 l=0.50000 m=8 mult=8" in lines
+    assert "XRG4POF gate4_7 GATE4 sky130_fd_pr__res_generic_po w=0.150 l=2.15000 m=8 mult=8" in lines
+
+
+def test_gate_path_ohms_against_a_hand_count():
+    # Switch 1 at typical values: bus 0.046 * 18.75 / 0.475 = 1.816, via2 3.41 / 4 = 0.853,
+    # via1 4.5 / 4 = 1.125, riser 0.124 * 5 / 0.101 / 4 = 1.535, mcon 9.3 / 4 = 2.325,
+    # licons 145.28 / 12 = 12.107, bar 48.2 * 0.5 / 0.214 / 8 = 14.077 and fingers
+    # 48.2 * (0.15 + 6 / 3) / 0.094 / 8 = 137.819, in all 171.656 ohm.
+    text = wires.netlist(bank(), "make layout")
+    assert group_ohms(text, 1) == pytest.approx(171.656, rel=1e-4)
+    # Each further um of riser adds 0.124 / 0.101 / 4 ohm.
+    assert group_ohms(text, 2) - group_ohms(text, 1) == pytest.approx(0.124 / 0.101 / 4, rel=1e-4)
+
+
+def test_drawn_gate_paths():
+    print(f"drawing the committed bank under {PYTHON_EXE}")
+    script = (
+        "import json, sys\n"
+        "sys.path.insert(0, 'layout')\n"
+        "import swbank, wires\n"
+        "bank, tally = swbank.draw()\n"
+        "print(json.dumps([dict(wires.gate_path(path), feed=path['feed'], taps=path['taps'])"
+        " for path in tally['gates']]))\n"
+    )
+    result = subprocess.run([PYTHON_EXE, "-c", script], check=True, cwd=ROOT, capture_output=True, text=True)
+    paths = json.loads(result.stdout)
+
+    # 48 fingers of 5 um: 24 pairs, one poly licon in the middle of each pair's bar
+    for path in paths:
+        assert path["pairs"] == 24 and path["fingers"] == 48 and path["licons"] == 24
+        assert path["bar"] == pytest.approx([0.27, (0.15 + 1.31 + 0.15) / 2 - 0.075 - 0.085])
+        assert path["finger"] == pytest.approx([0.15, 0.15 + 5.0 / 3])
+
+    # Risers run from the poly contact, 0.285 um above the diffusion, to the middle of each bus:
+    # 0.85 + 0.41 + 0.34 + 3 + 0.4 + 0.3 + 1.2 + 0.25 - 0.285 um for G1, 1.7 um more to G3, and
+    # 3.2 um more past the second VSS line to G2.
+    risers = [path["riser"] for path in paths]
+    assert risers == pytest.approx([6.465, 6.465 + 4.9, 6.465 + 1.7, 6.465 + 6.6])
+
+    # The taps of each switch spread along the row, so the bus counts about a third of it.
+    for path in paths:
+        span = max(path["taps"]) - path["feed"]
+        assert 0.3 * span < path["bus"] < 0.4 * span
+
+
+def test_gate_path_without_its_parts_fails():
+    broken = gate_path()
+    broken["taps"] = []
+    with pytest.raises(ValueError):
+        wires.gate_path(broken)
+    odd = gate_path()
+    odd["fingers"] = 7
+    with pytest.raises(ValueError):
+        wires.gate_path(odd)
+    with pytest.raises(ValueError):
+        group_ohms(wires.netlist(bank(), "make layout"), 5)
