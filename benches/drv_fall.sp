@@ -11,7 +11,7 @@ VA a 0 pwl(0 0 1n 0 1.05n {vdd} 3n {vdd} 3.05n 0)
 XINV a 0 0 vdd vdd in sky130_fd_sc_hd__inv_4
 CPH in 0 40f
 XD in out vdd 0 drv
-XSW vb out vb 0 sky130_fd_pr__nfet_01v8 l=0.15 w=240 nf=48 ad=75.6 as=157.2 pd=270.24 ps=302.88
+XSW vb out vb 0 sky130_fd_pr__nfet_01v8 l=0.15 w=240 nf=32 ad=75.6 as=157.2 pd=260.16 ps=281.92
 CG out 0 25f
 
 .control

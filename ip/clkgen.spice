@@ -55,7 +55,7 @@ XN8 slave RESET VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=
 * pull-up and follow the driver's last stage over the corners.
 XP8 output_n slave VDD VDD sky130_fd_pr__pfet_01v8_hvt l=0.15 w=3.25 nf=1 ad=0.9425 as=0.9425 pd=7.08 ps=7.08 $ sets the fall against the rise, equal within 6 ps at tt
 XN9 output_n slave VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ a quarter of the last stage
-XP9 Q output_n SUPPLY VDD sky130_fd_pr__pfet_01v8 l=0.15 w=11 nf=2 ad=1.595 as=3.19 pd=11.58 ps=23.16 $ two driver inputs and 40 fF of wire
+XP9 Q output_n SUPPLY VDD sky130_fd_pr__pfet_01v8 l=0.15 w=10.5 nf=2 ad=1.5225 as=3.045 pd=11.08 ps=22.16 $ two driver inputs and 40 fF of wire, trimmed against XN10 for the gap between adjacent gates
 XN10 Q output_n VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XP9
 .ends clkgen_retimer
 

@@ -16,7 +16,9 @@ LAST_NFET = (36.0, 8)      # XN2, nfet_01v8
 GATE_LENGTH = 0.15
 
 # Rules used below (um)
-STRIP = 0.29               # source or drain strip, one licon column, 0.06 to each gate
+STRIP = 0.29               # drain strip, one licon column, 0.06 to each gate
+SOURCE_STRIP = 0.63        # wide, to keep the rail stripes off the drain stripes
+DRAIN_VIA_RUN = 0.79       # three via1 at the drain bar's end of each drain strip
 ENDCAP = 0.13
 IMPLANT = 0.125
 TAP_WIDTH = 0.41           # licons 0.12 from each edge
@@ -40,15 +42,24 @@ class Device:
         self.finger_width = width / fingers
         self.channel = channel
         self.x0 = x0
-        self.x1 = x0 + (fingers + 1) * STRIP + fingers * GATE_LENGTH
         if bottom is not None:
             self.bottom, self.top = bottom, bottom + self.finger_width
         else:
             self.bottom, self.top = top - self.finger_width, top
-        self.strips = [x0 + i * (STRIP + GATE_LENGTH) + STRIP / 2 for i in range(fingers + 1)]
+
+        # Place the strips, sources on the outside and at every second place
+        self.strips, self.gates = [], []
+        x = x0
+        for index in range(fingers + 1):
+            width = SOURCE_STRIP if index % 2 == 0 else STRIP
+            self.strips.append(x + width / 2)
+            x += width
+            if index < fingers:
+                self.gates.append(x)
+                x += GATE_LENGTH
+        self.x1 = x
         self.sources = self.strips[0::2]
         self.drains = self.strips[1::2]
-        self.gates = [x0 + STRIP + i * (STRIP + GATE_LENGTH) for i in range(fingers)]
 
     def draw(self, rail_y, drain_bar, gate_y):
         d = self.drawing
@@ -56,7 +67,9 @@ class Device:
         d.rect(DIFF, self.x0, self.bottom, self.x1, self.top)
         d.rect(implant, self.x0 - IMPLANT, self.bottom - IMPLANT, self.x1 + IMPLANT, self.top + IMPLANT)
 
-        # Contact every strip, run the sources to their rail and the drains up in met2
+        # Contact every strip, run the sources to their rail and the drains to the drain bar
+        # Each drain stripe is met1 along its strip and takes met2 only at the end that faces the
+        # bar, so no met2 lies over the device beside the rail stripes.
         for x in self.strips:
             d.column(LICON, x, self.bottom + 0.06, self.top - 0.06)
             d.rect(LI, x - 0.085, self.bottom - 0.02, x + 0.085, self.top + 0.02)
@@ -65,8 +78,12 @@ class Device:
             d.rect(MET1, x - 0.13, min(self.bottom, rail_y), x + 0.13, max(self.top, rail_y))
         for x in self.drains:
             d.rect(MET1, x - 0.13, self.bottom, x + 0.13, self.top)
-            d.column(VIA1, x, self.bottom + 0.085, self.top - 0.085)
-            d.rect(MET2, x - 0.14, min(self.bottom, drain_bar), x + 0.14, max(self.top, drain_bar))
+            if drain_bar > self.top:
+                low, high = self.top - 0.085 - DRAIN_VIA_RUN, self.top - 0.085
+            else:
+                low, high = self.bottom + 0.085, self.bottom + 0.085 + DRAIN_VIA_RUN
+            d.column(VIA1, x, low, high)
+            d.rect(MET2, x - 0.14, min(low - 0.085, drain_bar), x + 0.14, max(high + 0.085, drain_bar))
 
         # Draw the fingers and join them in a poly bar on the gate side
         contact_low, contact_high = gate_y - 0.085, gate_y + 0.085

@@ -10,8 +10,10 @@ from kit import (DIFF, LI, LICON, MCON, MET1, MET2, MET3, MET4, NPC, NSDM, POLY,
                  PSDM, TAP, VIA1, VIA2, VIA3, Drawing)
 
 # Switch size, each of the four switches
-FINGERS = 48           # a multiple of 4: pairs in ABCD DCBA groups
-FINGER_WIDTH = 5.0     # um
+# Wide fingers keep the row short, which takes gate bus and risers off every gate edge. The poly
+# contacted at one end sets the limit, so the generated gate path carries it.
+FINGERS = 32           # a multiple of 4: pairs in ABCD DCBA groups
+FINGER_WIDTH = 7.5     # um
 GATE_LENGTH = 0.15     # um
 
 # Licon columns of each strip
@@ -58,7 +60,7 @@ GATE_BUS_WIDTH = 0.50
 GATE_BUS_SPACE = 1.20
 SHIELD_WIDTH = 0.30
 RISER_WIDTH = 0.14
-GATE_LICONS = 1                     # on each pair's poly bar
+GATE_LICONS = 3                     # on each pair's poly bar, which spans the pair
 BASEBAND_WIDTH = 5.0
 BASEBAND_SPACE = 0.40
 BASEBAND_GAP = 0.39                 # ring tap to first baseband bus

@@ -215,11 +215,11 @@ def test_drawn_gate_paths():
     result = subprocess.run([PYTHON_EXE, "-c", script], check=True, cwd=ROOT, capture_output=True, text=True)
     paths = json.loads(result.stdout)
 
-    # 48 fingers of 5 um: 24 pairs, one poly licon in the middle of each pair's bar
+    # 32 fingers of 7.5 um: 16 pairs, three poly licons on each pair's bar
     for path in paths:
-        assert path["pairs"] == 24 and path["fingers"] == 48 and path["licons"] == 24
-        assert path["bar"] == pytest.approx([0.27, (0.15 + 1.31 + 0.15) / 2 - 0.075 - 0.085])
-        assert path["finger"] == pytest.approx([0.15, 0.15 + 5.0 / 3])
+        assert path["pairs"] == 16 and path["fingers"] == 32 and path["licons"] == 48
+        assert path["bar"] == pytest.approx([0.27, (0.15 + 1.31 + 0.15) / 2 - 0.075 - 0.34 - 0.085])
+        assert path["finger"] == pytest.approx([0.15, 0.15 + 7.5 / 3])
 
     # Risers run from the poly contact, 0.285 um above the diffusion, to the middle of each bus:
     # 0.85 + 0.41 + 0.34 + 3 + 0.4 + 0.3 + 1.2 + 0.25 - 0.285 um for G1, 1.7 um more to G3, and
