@@ -1,0 +1,172 @@
+* Divider recovery from wrong ring states and CLK4X pauses
+
+* CLK4X starts at t_clock and stops after stop_cycles cycles, low or high,
+* and starts again after the pause. Run rises at t_run and stays high.
+.param fclk=1.28e9 t_run=4n t_clock=1n stop_cycles=16 pause=3n stop_high=0
+.param t_restart={t_clock+stop_cycles/fclk+pause}
+
+* Ring pattern q1..q4 that the bench forces during the pause, and the window
+.param force=0 ring1=0 ring2=1 ring3=0 ring4=1
+.param t_force={t_clock+stop_cycles/fclk+0.5n}
+
+* Tighten the step control as in the clkgen bench. The 20 us pauses bound
+* their step by 10 ns, and the running clock bounds it by its own edges.
+.options trtol=1 reltol=1e-4
+
+* separate supplies, as in the clkgen bench
+VDDC vddc 0 {vdd}
+VDDD vddd 0 {vdd}
+VB vb 0 0.3
+
+* CLK4X through 50 ohm with 50 ps edges, from two sources in series. The
+* first stops after stop_cycles cycles and the second restarts the clock.
+VCLKA clkstop 0 pulse({vdd*stop_high} {vdd*(1-stop_high)} {t_clock} 50p 50p {0.5/fclk-50p} {1/fclk} {stop_cycles})
+VCLKB clksrc clkstop pulse(0 {vdd*(1-2*stop_high)} {t_restart} 50p 50p {0.5/fclk-50p} {1/fclk})
+RCLK clksrc clk4x 50
+
+* run from a logic-cell output
+VRUN runsrc 0 pwl(0 0 {t_run} 0 {t_run+100p} {vdd})
+RRUN runsrc run 1k
+
+XCLK clk4x run ph1 ph2 ph3 ph4 running vddc 0 clkgen
+XDRV1 ph1 g1 vddd 0 drv
+XDRV2 ph2 g2 vddd 0 drv
+XDRV3 ph3 g3 vddd 0 drv
+XDRV4 ph4 g4 vddd 0 drv
+XDRV5 ph1 g5 vddd 0 drv
+XDRV6 ph2 g6 vddd 0 drv
+XDRV7 ph3 g7 vddd 0 drv
+XDRV8 ph4 g8 vddd 0 drv
+XSW1 vb g1 g2 g3 g4 vb vb vb vb 0 swbank
+XSW2 vb g5 g6 g7 g8 vb vb vb vb 0 swbank
+
+* wire loads
+CPH1 ph1 0 40f
+CPH2 ph2 0 40f
+CPH3 ph3 0 40f
+CPH4 ph4 0 40f
+CG1 g1 0 25f
+CG2 g2 0 25f
+CG3 g3 0 25f
+CG4 g4 0 25f
+CG5 g5 0 25f
+CG6 g6 0 25f
+CG7 g7 0 25f
+CG8 g8 0 25f
+CRUN running 0 5f
+
+* Force the ring outputs through bench switches for 1.5 ns while CLK4X is
+* stopped low. The flops leave their outputs floating then, so the forced
+* pattern is what the ring holds at the restart.
+.model forcing sw vt={vdd/2} vh=0 ron=100 roff=1e12
+VFORCE force_on 0 pwl(0 0 {t_force} 0 {t_force+100p} {vdd*force} {t_force+1.5n} {vdd*force} {t_force+1.6n} 0)
+VRING1 level1 0 {vdd*ring1}
+VRING2 level2 0 {vdd*ring2}
+VRING3 level3 0 {vdd*ring3}
+VRING4 level4 0 {vdd*ring4}
+SRING1 xclk.q1 level1 force_on 0 forcing
+SRING2 xclk.q2 level2 force_on 0 forcing
+SRING3 xclk.q3 level3 force_on 0 forcing
+SRING4 xclk.q4 level4 force_on 0 forcing
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vddc) v(run) v(running) v(ph2) v(ph4) v(g1) v(g2) v(g3) v(g4) v(g5) v(g6) v(g7) v(g8)
+
+* Start the ring from 0101, 0000 and 1101: stop CLK4X low after 16 cycles,
+* force the pattern, and run 20 cycles after a 3 ns pause.
+compose ring1s values 0 0 1
+compose ring2s values 1 0 1
+compose ring3s values 0 0 0
+compose ring4s values 1 0 1
+let index = 0
+while index < 3
+  let bit1 = ring1s[index]
+  let bit2 = ring2s[index]
+  let bit3 = ring3s[index]
+  let bit4 = ring4s[index]
+  alterparam force = 1
+  alterparam ring1 = $&bit1
+  alterparam ring2 = $&bit2
+  alterparam ring3 = $&bit3
+  alterparam ring4 = $&bit4
+  reset
+  echo clkgen_recover: ring forced to $&bit1$&bit2$&bit3$&bit4
+  let restart = 1e-9 + 16 / 1.28e9 + 3e-9
+  let stop = restart + 20 / 1.28e9
+  tran 4p $&stop 0 4p
+  let tran_points = length(time)
+  echo tran_points_start_$&index = $&tran_points
+  let vdd = v(vddc)
+  let run = v(run)
+  let running = v(running)
+  let ph2 = v(ph2)
+  let ph4 = v(ph4)
+  let g1 = v(g1)
+  let g2 = v(g2)
+  let g3 = v(g3)
+  let g4 = v(g4)
+  let g5 = v(g5)
+  let g6 = v(g6)
+  let g7 = v(g7)
+  let g8 = v(g8)
+  let period = time * 0 + 1 / 1.28e9
+  let restart_at = time * 0 + restart
+  let stop_at = time * 0 + restart - 3e-9 - 0.5 / 1.28e9
+  wrdata recover_start_{$&index}.txt vdd run running ph2 ph4 g1 g2 g3 g4 g5 g6 g7 g8 period restart_at stop_at
+  destroy all
+  let index = index + 1
+end
+
+* Stop CLK4X after 25 cycles for 20 us, low and then high, and run 20 cycles
+* after the restart.
+alterparam force = 0
+alterparam stop_cycles = 25
+alterparam pause = 20u
+foreach level 0 1
+  alterparam stop_high = $level
+  reset
+  echo clkgen_recover: CLK4X stopped at level $level for 20 us
+  let restart = 1e-9 + 25 / 1.28e9 + 20e-6
+  let stop = restart + 20 / 1.28e9
+  tran 4p $&stop 0 10n
+  let tran_points = length(time)
+  echo tran_points_stop_$level = $&tran_points
+  let vdd = v(vddc)
+  let run = v(run)
+  let running = v(running)
+  let ph2 = v(ph2)
+  let ph4 = v(ph4)
+  let g1 = v(g1)
+  let g2 = v(g2)
+  let g3 = v(g3)
+  let g4 = v(g4)
+  let g5 = v(g5)
+  let g6 = v(g6)
+  let g7 = v(g7)
+  let g8 = v(g8)
+  let period = time * 0 + 1 / 1.28e9
+  let restart_at = time * 0 + restart
+  let stop_at = time * 0 + restart - 20e-6 - 0.5 / 1.28e9
+  wrdata recover_stop_{$level}.txt vdd run running ph2 ph4 g1 g2 g3 g4 g5 g6 g7 g8 period restart_at stop_at
+  destroy all
+end
+
+* Run CLK4X without a stop at 400 MHz, the lowest clock, where the watched
+* phases come furthest apart.
+alterparam fclk = 400e6
+alterparam stop_cycles = 0
+alterparam pause = 1
+alterparam stop_high = 0
+reset
+echo clkgen_recover: CLK4X at 400 MHz
+tran 4p 80n 0 100p
+let tran_points = length(time)
+echo tran_points_slow = $&tran_points
+let vdd = v(vddc)
+let run = v(run)
+let running = v(running)
+wrdata recover_slow.txt vdd run running
+.endc
