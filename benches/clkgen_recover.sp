@@ -9,8 +9,10 @@
 .param force=0 ring1=0 ring2=1 ring3=0 ring4=1
 .param t_force={t_clock+stop_cycles/fclk+0.5n}
 
-* Tighten the step control as in the clkgen bench. The 20 us pauses bound
-* their step by 10 ns, and the running clock bounds it by its own edges.
+* Tighten the step control as in the clkgen bench. The running clock bounds
+* the step by its own edges. The 20 us pauses bound it by 1 ns, because the
+* stopped ring keeps changing state as its dynamic nodes leak, and with 10 ns
+* steps the solver flipped a held retimer latch at ff_hot.
 .options trtol=1 reltol=1e-4
 
 * separate supplies, as in the clkgen bench
@@ -73,7 +75,7 @@ SRING4 xclk.q4 level4 force_on 0 forcing
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vddc) v(run) v(running) v(ph2) v(ph4) v(g1) v(g2) v(g3) v(g4) v(g5) v(g6) v(g7) v(g8)
+save v(vddc) v(run) v(running) v(ph1) v(ph3) v(g1) v(g2) v(g3) v(g4) v(g5) v(g6) v(g7) v(g8)
 
 * Start the ring from 0101, 0000 and 1101: stop CLK4X low after 16 cycles,
 * force the pattern, and run 20 cycles after a 3 ns pause.
@@ -102,8 +104,8 @@ while index < 3
   let vdd = v(vddc)
   let run = v(run)
   let running = v(running)
-  let ph2 = v(ph2)
-  let ph4 = v(ph4)
+  let ph1 = v(ph1)
+  let ph3 = v(ph3)
   let g1 = v(g1)
   let g2 = v(g2)
   let g3 = v(g3)
@@ -115,7 +117,7 @@ while index < 3
   let period = time * 0 + 1 / 1.28e9
   let restart_at = time * 0 + restart
   let stop_at = time * 0 + restart - 3e-9 - 0.5 / 1.28e9
-  wrdata recover_start_{$&index}.txt vdd run running ph2 ph4 g1 g2 g3 g4 g5 g6 g7 g8 period restart_at stop_at
+  wrdata recover_start_{$&index}.txt vdd run running ph1 ph3 g1 g2 g3 g4 g5 g6 g7 g8 period restart_at stop_at
   destroy all
   let index = index + 1
 end
@@ -131,14 +133,14 @@ foreach level 0 1
   echo clkgen_recover: CLK4X stopped at level $level for 20 us
   let restart = 1e-9 + 25 / 1.28e9 + 20e-6
   let stop = restart + 20 / 1.28e9
-  tran 4p $&stop 0 10n
+  tran 4p $&stop 0 1n
   let tran_points = length(time)
   echo tran_points_stop_$level = $&tran_points
   let vdd = v(vddc)
   let run = v(run)
   let running = v(running)
-  let ph2 = v(ph2)
-  let ph4 = v(ph4)
+  let ph1 = v(ph1)
+  let ph3 = v(ph3)
   let g1 = v(g1)
   let g2 = v(g2)
   let g3 = v(g3)
@@ -150,7 +152,7 @@ foreach level 0 1
   let period = time * 0 + 1 / 1.28e9
   let restart_at = time * 0 + restart
   let stop_at = time * 0 + restart - 20e-6 - 0.5 / 1.28e9
-  wrdata recover_stop_{$level}.txt vdd run running ph2 ph4 g1 g2 g3 g4 g5 g6 g7 g8 period restart_at stop_at
+  wrdata recover_stop_{$level}.txt vdd run running ph1 ph3 g1 g2 g3 g4 g5 g6 g7 g8 period restart_at stop_at
   destroy all
 end
 

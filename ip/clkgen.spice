@@ -89,14 +89,23 @@ XP6 ring_clock_n enable VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 ad=0.
 XN5 ring_clock_n clock ring_stack VSS sky130_fd_pr__nfet_01v8 l=0.15 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ stacked pair, falls within 20 ps of ring_clock rising
 XN6 ring_stack enable VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as XN5
 
-* Divide by four in a ring of four inverting flops. The ring is a Johnson
-* counter whose complements come from their own flops, so q1..q4 have matched
-* delays. It is held at q1..q4 = 0110, the state of phase 1, and steps 1100,
-* 1001, 0011.
-XFLOP1 q4 ring_clock q1 VDD VSS clkgen_tspc
+* Divide by four in a ring of four inverting flops. It is held at q1..q4 =
+* 0110, the state of phase 1, and steps 1100, 1001, 0011. The first flop takes
+* the inverse of q2 in place of q4, which is the same bit in those four states.
+* Flops 1 and 2 then form a two-bit Johnson counter that has no other cycle,
+* and flops 3 and 4 copy it, so any pattern left by a CLK4X pause is flushed
+* within two ring clocks (Design review, R26).
+XP25 q2_n q2 VDD VDD sky130_fd_pr__pfet_01v8_hvt l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, high threshold because it is off in power-down
+XN27 q2_n q2 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one flop input
+XFLOP1 q2_n ring_clock q1 VDD VSS clkgen_tspc
 XFLOP2 q1 ring_clock q2 VDD VSS clkgen_tspc
 XFLOP3 q2 ring_clock q3 VDD VSS clkgen_tspc
 XFLOP4 q3 ring_clock q4 VDD VSS clkgen_tspc
+
+* Load q4 as the first flop's input did, so the ring's activity on the ring
+* clock, which the retimers share, stays as it was and the gaps hold.
+XP35 VDD q4 VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XP1 of clkgen_tspc
+XN37 VSS q4 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XN1 of clkgen_tspc
 
 * Hold the ring in reset
 XN7 q1 enable_n VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, nothing drives q1 while the ring clock is low
@@ -148,14 +157,35 @@ XRETIME2 phase2_n ring_clock ring_clock_n enable_n PH2 retimer_supply VDD VSS cl
 XRETIME3 phase3_n ring_clock ring_clock_n enable_n PH3 retimer_supply VDD VSS clkgen_retimer
 XRETIME4 phase4_n ring_clock ring_clock_n enable_n PH4 retimer_supply VDD VSS clkgen_retimer
 
-* Load PH1 to PH3 as running_n's set device loads PH4
-XN21 VSS PH1 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches XN24
-XN22 VSS PH2 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XN21
-XN23 VSS PH3 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XN21
+* Watch phases 1 and 3. Each discharges its node through the device that
+* balances the set device's load on PH4, and a weak pull-up charges the node
+* back. A CLK4X pause leaves at least one of the two phases low, so its node
+* rises and stale_n falls.
+XN21 seen1_n PH1 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches XN24, discharges the node within a phase at ss_cold
+XN22 VSS PH2 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches XN24
+XN23 seen3_n PH3 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XN21
+XP26 seen1_n VSS seen1_pull VDD sky130_fd_pr__pfet_01v8 l=16 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, two in series
+XP27 seen1_pull VSS VDD VDD sky130_fd_pr__pfet_01v8 l=16 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XP26
+XP28 seen3_n VSS seen3_pull VDD sky130_fd_pr__pfet_01v8 l=16 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XP26
+XP29 seen3_pull VSS VDD VDD sky130_fd_pr__pfet_01v8 l=16 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XP26
+XP30 VDD seen1_n VDD VDD sky130_fd_pr__pfet_01v8 l=1.5 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate capacitor, inverted while the node is low
+XP31 VDD seen3_n VDD VDD sky130_fd_pr__pfet_01v8 l=1.5 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XP30
 
-* Set running on the first phase 4 and clear it with raw run
-XN24 running_n PH4 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum load on PH4, still beats the keeper
+* Flag a missing phase
+XP32 stale_pull seen1_n VDD VDD sky130_fd_pr__pfet_01v8_hvt l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ high threshold because it is off in power-down
+XP33 stale_n seen3_n stale_pull VDD sky130_fd_pr__pfet_01v8_hvt l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XP32
+XN32 stale_n seen1_n VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XN33 stale_n seen3_n VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+
+* Set running on a phase 4 while both watched phases are fresh and the ring
+* holds the state of phase 1 (q2 and q3 high). After a pause, the phases that
+* come out before the ring is legal can then never set it.
+XN24 running_n PH4 running_set VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum load on PH4, the stack still beats the keeper
+XN34 running_set stale_n running_fresh VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, so q2 and q3 carry little more load
+XN35 running_fresh q2 running_legal VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XN34
+XN36 running_legal q3 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XN34
 XP22 running_n RUN VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ overpowers the keeper nfet
+XP34 running_n stale_n VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ overpowers the keeper nfet at ss_cold, off whenever the set stack is on
 XP23 RUNNING running_n VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one logic input
 XN25 RUNNING running_n VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XP24 running_n RUNNING VDD VDD sky130_fd_pr__pfet_01v8 l=1 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper

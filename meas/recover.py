@@ -104,7 +104,8 @@ def case_recovery(path, columns, time):
 
 def running_clear(path, columns, time):
     # Time the fall of running during the pause from the last CLK4X edge, and
-    # from the last fall of the watched phase that was refreshed least recently.
+    # from the last fall of the watched phase (1 or 3) that was refreshed least
+    # recently.
     stop = constant(path, columns, "stop_at")
     restart = constant(path, columns, "restart_at")
     half = columns["vdd"].mean() / 2
@@ -119,7 +120,7 @@ def running_clear(path, columns, time):
         report.progress(f"{path.name}: running stays high through the pause")
 
     ages = []
-    for name in ("ph2", "ph4"):
+    for name in ("ph1", "ph3"):
         phase = columns[name]
         if np.interp((stop + restart) / 2, time, phase) < half:
             last = wave.crossings(time, phase, half, rising=False)
@@ -127,10 +128,21 @@ def running_clear(path, columns, time):
             if last.size:
                 ages.append(last[-1])
     if not ages:
-        raise MeasError(f"{path.name}: phases 2 and 4 never fall before the pause")
+        raise MeasError(f"{path.name}: neither phase 1 nor phase 3 falls before the pause and stays low")
 
+    # Running must rise again, and only while the phases come one at a time.
     rises = wave.crossings(time, running, half, rising=True)
-    restored = bool(rises[rises > restart].size) and running[-1] > half
+    rises = rises[rises > restart]
+    restored = bool(rises.size) and running[-1] > half
+    if restored:
+        period = constant(path, columns, "period")
+        for names in BANKS:
+            events = [(rise, fall, phase + 1) for phase, name in enumerate(names)
+                      for rise, fall in pulses(time, columns[name], GATE_LEVEL)]
+            high = most_high(events, rises[0] - period / 2, rises[0] + period / 2)
+            if high != 1:
+                report.progress(f"{path.name}: running rises while {high} phases are high")
+                restored = False
     return cleared, restored, fall - stop, fall - min(ages)
 
 
@@ -151,7 +163,7 @@ def held(path, columns, time):
 def main(argv=None):
     parser = report.Parser(prog="meas.recover")
     parser.parse_args(argv)
-    names = ["vdd", "running", "ph2", "ph4"] + BANKS[0] + BANKS[1] + ["period", "restart_at", "stop_at"]
+    names = ["vdd", "running", "ph1", "ph3"] + BANKS[0] + BANKS[1] + ["period", "restart_at", "stop_at"]
 
     # the wrong ring patterns
     values = {}

@@ -82,8 +82,8 @@ def write_case(path, after, before=12, pause=5 * NS, running=None, late=None, ba
     columns = {"vdd": np.full_like(time, VDD)}
     for name, shape in shapes.items():
         columns[name] = np.interp(time, shape[:, 0], shape[:, 1])
-    columns["ph2"] = columns["g2"]
-    columns["ph4"] = columns["g4"]
+    columns["ph1"] = columns["g1"]
+    columns["ph3"] = columns["g3"]
     columns["period"] = np.full_like(time, PERIOD)
     columns["restart_at"] = np.full_like(time, restart)
     columns["stop_at"] = np.full_like(time, stop)
@@ -163,12 +163,26 @@ def test_known_run(tmp_path, monkeypatch, capsys):
     assert values["running_restored"] == 1
     assert values["running_held_400"] == 1
 
-    # Phase 3 is held, so phase 4 was refreshed last two slots before it.
+    # Phase 3 is held, so phase 1 is the watched phase that times out.
     stop = restart - 40 * NS - 0.5 * PERIOD
     fall = clear_at + RAMP / 2
-    phase4_fall = START + 8 * PERIOD - GAP + RAMP / 2
+    phase1_fall = START + 9 * PERIOD - GAP + RAMP / 2
     assert values["clear_ns"] == pytest.approx((fall - stop) / NS, abs=1e-4)
-    assert values["timeout_ns"] == pytest.approx((fall - phase4_fall) / NS, abs=1e-4)
+    assert values["timeout_ns"] == pytest.approx((fall - phase1_fall) / NS, abs=1e-4)
+
+
+@pytest.mark.parametrize("before, oldest", [(10, 7), (12, 9)])
+def test_timeout_from_older_phase(tmp_path, monkeypatch, capsys, before, oldest):
+    print(f"phase {(before - 1) % 4 + 1} held, the older watched fall ends slot {oldest - 1}")
+    write_run(tmp_path)
+    pause = 40 * NS
+    restart = START + before * PERIOD + pause
+    clear_at = restart - pause + 20 * NS
+    write_case(tmp_path / "recover_stop_0.txt", [set()] + STEADY * 2, before=before, pause=pause,
+               running=fall_then_rise(clear_at, restart + 6 * PERIOD))
+    values = measure(monkeypatch, capsys, tmp_path)
+    older = START + oldest * PERIOD - GAP + RAMP / 2
+    assert values["timeout_ns"] == pytest.approx((clear_at + RAMP / 2 - older) / NS, abs=1e-4)
 
 
 @pytest.mark.parametrize("order", [("recover_start_0.txt", "recover_start_1.txt"),
@@ -221,6 +235,18 @@ def test_running_stays_high(tmp_path, monkeypatch, capsys):
     assert values["running_cleared"] == 0
     assert values["running_restored"] == 0
     assert values["clear_ns"] == pytest.approx((pause + 0.5 * PERIOD) / NS, abs=1e-4)
+
+
+def test_running_rises_too_early(tmp_path, monkeypatch, capsys):
+    print("running rises while all four phases are high after the restart")
+    write_run(tmp_path)
+    before, pause = 11, 40 * NS
+    restart = START + before * PERIOD + pause
+    write_case(tmp_path / "recover_stop_1.txt", [{1, 2, 3, 4}, set(), {1}, {2}, {3}, {4}] + STEADY,
+               before=before, pause=pause, running=fall_then_rise(restart - 20 * NS, restart + 0.6 * PERIOD))
+    values = measure(monkeypatch, capsys, tmp_path)
+    assert values["running_cleared"] == 1
+    assert values["running_restored"] == 0
 
 
 def test_running_dips_at_400(tmp_path, monkeypatch, capsys):
