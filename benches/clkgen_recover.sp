@@ -39,8 +39,12 @@ XDRV5 ph1 g5 vddd 0 drv
 XDRV6 ph2 g6 vddd 0 drv
 XDRV7 ph3 g7 vddd 0 drv
 XDRV8 ph4 g8 vddd 0 drv
-XSW1 vb g1 g2 g3 g4 vb vb vb vb 0 swbank
-XSW2 vb g5 g6 g7 g8 vb vb vb vb 0 swbank
+* Load the gates through each bank's wires and count the phases at the
+* bank's pins, as the clkgen bench reads them.
+XW1 vb d1 vb vb vb vb s11 s12 s13 s14 g1 g2 g3 g4 gate1 gate2 gate3 gate4 swbank_wires
+XSW1 d1 gate1 gate2 gate3 gate4 s11 s12 s13 s14 0 swbank
+XW2 vb d2 vb vb vb vb s21 s22 s23 s24 g5 g6 g7 g8 gate5 gate6 gate7 gate8 swbank_wires
+XSW2 d2 gate5 gate6 gate7 gate8 s21 s22 s23 s24 0 swbank
 
 * wire loads
 CPH1 ph1 0 40f
@@ -75,7 +79,7 @@ SRING4 xclk.q4 level4 force_on 0 forcing
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vddc) v(run) v(running) v(ph1) v(ph3) v(g1) v(g2) v(g3) v(g4) v(g5) v(g6) v(g7) v(g8)
+save v(vddc) v(run) v(running) v(ph1) v(ph3) v(gate1) v(gate2) v(gate3) v(gate4) v(gate5) v(gate6) v(gate7) v(gate8)
 
 * Start the ring from 0101, 0000 and 1101: stop CLK4X low after 16 cycles,
 * force the pattern, and run 20 cycles after a 3 ns pause.
@@ -106,14 +110,14 @@ while index < 3
   let running = v(running)
   let ph1 = v(ph1)
   let ph3 = v(ph3)
-  let g1 = v(g1)
-  let g2 = v(g2)
-  let g3 = v(g3)
-  let g4 = v(g4)
-  let g5 = v(g5)
-  let g6 = v(g6)
-  let g7 = v(g7)
-  let g8 = v(g8)
+  let g1 = v(gate1)
+  let g2 = v(gate2)
+  let g3 = v(gate3)
+  let g4 = v(gate4)
+  let g5 = v(gate5)
+  let g6 = v(gate6)
+  let g7 = v(gate7)
+  let g8 = v(gate8)
   let period = time * 0 + 1 / 1.28e9
   let restart_at = time * 0 + restart
   let stop_at = time * 0 + restart - 3e-9 - 0.5 / 1.28e9
@@ -141,14 +145,14 @@ foreach level 0 1
   let running = v(running)
   let ph1 = v(ph1)
   let ph3 = v(ph3)
-  let g1 = v(g1)
-  let g2 = v(g2)
-  let g3 = v(g3)
-  let g4 = v(g4)
-  let g5 = v(g5)
-  let g6 = v(g6)
-  let g7 = v(g7)
-  let g8 = v(g8)
+  let g1 = v(gate1)
+  let g2 = v(gate2)
+  let g3 = v(gate3)
+  let g4 = v(gate4)
+  let g5 = v(gate5)
+  let g6 = v(gate6)
+  let g7 = v(gate7)
+  let g8 = v(gate8)
   let period = time * 0 + 1 / 1.28e9
   let restart_at = time * 0 + restart
   let stop_at = time * 0 + restart - 20e-6 - 0.5 / 1.28e9

@@ -1,6 +1,6 @@
 # Design sweeps on transistors
 
-.PHONY: sweep offcentre crossings drv-pair groundpin
+.PHONY: sweep offcentre crossings drv-pair groundpin filter-mc
 
 SWEEP_OUT ?= build/sweep
 OFFCENTRE_OUT ?= build/offcentre
@@ -25,6 +25,10 @@ offcentre: build
 # Run f100 and f320 at ss_hot with a resistance and inductance in VSS
 groundpin: build
 	$(PYTHON) scripts/groundpin.py --out $(GROUNDPIN_OUT) --table doc/groundpin.csv -j $(JOBS)
+
+# Run the weakest filter bench with 20 mismatch samples
+filter-mc: build
+	$(PYTHON) scripts/filter_mc.py --out build/filter_mc --table doc/filter_mc.csv -j $(JOBS)
 
 # Run the shortest bench of each block at the crossings
 crossings: build

@@ -22,7 +22,7 @@ CONFIG = "signoff/meinpathfilter.toml"
 OFFCENTRE = "signoff/sweep/offcentre.toml"
 CROSSINGS = "signoff/crossings/crossings.toml"
 UNIT_PF = 1.818
-FINGER_UM = 5.0
+FINGER_UM = 7.5
 JUNCTION_UM = 0.29
 
 REJECTION_MIN = 19.5
@@ -118,7 +118,7 @@ def switch_bank(width_um):
         if device(line):
             line = resize(line, width_um, fingers)
         elif re.match(r"^\* \d+ um in \d+ fingers", line):
-            line = f"* {width_um} um in {fingers} fingers of 5 um, swept"
+            line = f"* {width_um} um in {fingers} fingers of {FINGER_UM:g} um, swept"
         lines.append(line)
     return "\n".join(lines) + "\n"
 
