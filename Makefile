@@ -12,6 +12,7 @@ include mk/seq.mk
 include mk/sweep.mk
 include mk/layout.mk
 include mk/extract.mk
+include mk/model.mk
 
 # Install the Python packages that the scripts import
 deps: build/.deps
