@@ -28,7 +28,8 @@ def centre(filter_model, fc, offset=OFFSET):
 def band(filter_model, fc, step=0.2e6, reach=12e6):
     """3 dB width about the peak near fc, the peak's offset from fc, and the band edges.
 
-    The peak is searched within `reach` of fc. Each edge is looked for outward
+    The peak is searched within `reach` of fc, and within 0.45 fc when the
+    highest point lies at the edge of that grid. Each edge is looked for outward
     from the peak, the search widening up to 0.45 fc, and is then refined
     between the grid points that bracket it. An edge beyond that reach gives
     the width as a lower bound, which the returned `bounded` flag marks.
@@ -36,12 +37,16 @@ def band(filter_model, fc, step=0.2e6, reach=12e6):
     def level(frequency):
         return db(filter_model.gain([frequency])[0])
 
-    # find the peak
-    grid = fc + np.arange(-reach, reach + step / 2, step)
-    levels = 20 * np.log10(np.abs(filter_model.gain(grid)))
-    best = int(np.argmax(levels))
-    if best in (0, len(grid) - 1):
-        raise FigureError(f"the gain near {fc / 1e6:g} MHz has no peak within {reach / 1e6:g} MHz")
+    # Find the peak, widening the search up to 0.45 fc while the highest
+    # point lies at the edge of the grid.
+    for span, spacing in ((reach, step), (0.45 * fc, 5 * step)):
+        grid = fc + np.arange(-span, span + spacing / 2, spacing)
+        levels = 20 * np.log10(np.abs(filter_model.gain(grid)))
+        best = int(np.argmax(levels))
+        if 0 < best < len(grid) - 1:
+            break
+    else:
+        raise FigureError(f"the gain near {fc / 1e6:g} MHz has no peak within {0.45 * fc / 1e6:g} MHz")
     found = optimize.minimize_scalar(lambda f: -level(f), bounds=(grid[best - 1], grid[best + 1]),
                                      method="bounded", options={"xatol": 1e3})
     peak_frequency, peak = found.x, -found.fun

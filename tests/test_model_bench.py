@@ -132,6 +132,33 @@ def test_band_of_an_ideal_bank():
     assert not band["bounded"]
 
 
+class Resonance:
+    """A single-pole band-pass response with a known centre and 3 dB width."""
+
+    def __init__(self, centre, width):
+        self.centre, self.width = centre, width
+
+    def gain(self, frequencies):
+        frequencies = np.atleast_1d(np.asarray(frequencies, dtype=float))
+        return 0.7 / (1 + 2j * (frequencies - self.centre) / self.width)
+
+
+@pytest.mark.parametrize("offset", [20e6, -20e6])
+def test_band_finds_a_peak_far_from_fc(offset):
+    print(f"a band 60 MHz wide at half power (59.86 MHz at 3 dB) whose peak lies {offset / 1e6:+.0f} MHz from fc: width and offset found")
+    band = figures.band(Resonance(320e6 + offset, 60e6), 320e6)
+    assert band["bw_mhz"] == pytest.approx(60 * math.sqrt(10 ** 0.3 - 1), rel=1e-4)
+    assert band["peak_offset_mhz"] == pytest.approx(offset / 1e6, abs=0.01)
+    assert not band["bounded"]
+
+
+def test_band_beyond_the_search_is_a_lower_bound():
+    print("a band wider than 0.9 fc is given as the search span and marked bounded")
+    band = figures.band(Resonance(100e6, 200e6), 100e6)
+    assert band["bounded"]
+    assert band["bw_mhz"] == pytest.approx(90, abs=0.5)
+
+
 def test_centre_figures_of_an_ideal_bank():
     print("ideal four-path bank: loss 20 log(1/(2 sinc^2)) at fc, and positive rejection on both sides")
     periodic = shunt_bank(1e-3, 1e-9, 100e6)
