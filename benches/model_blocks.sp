@@ -11,17 +11,17 @@ VGATE gate 0 0
 
 * path resistance with the generated wires, as in the bank's own bench
 IA1 0 a1 1m
-XW1 a1 d1 vb vb vb vb s11 s12 s13 s14 swbank_wires
-XS1 d1 on off off off s11 s12 s13 s14 0 swbank
+XW1 a1 d1 vb vb vb vb s11 s12 s13 s14 on off off off k11 k12 k13 k14 swbank_wires
+XS1 d1 k11 k12 k13 k14 s11 s12 s13 s14 0 swbank
 IA2 0 a2 1m
-XW2 a2 d2 vb vb vb vb s21 s22 s23 s24 swbank_wires
-XS2 d2 off on off off s21 s22 s23 s24 0 swbank
+XW2 a2 d2 vb vb vb vb s21 s22 s23 s24 off on off off k21 k22 k23 k24 swbank_wires
+XS2 d2 k21 k22 k23 k24 s21 s22 s23 s24 0 swbank
 IA3 0 a3 1m
-XW3 a3 d3 vb vb vb vb s31 s32 s33 s34 swbank_wires
-XS3 d3 off off on off s31 s32 s33 s34 0 swbank
+XW3 a3 d3 vb vb vb vb s31 s32 s33 s34 off off on off k31 k32 k33 k34 swbank_wires
+XS3 d3 k31 k32 k33 k34 s31 s32 s33 s34 0 swbank
 IA4 0 a4 1m
-XW4 a4 d4 vb vb vb vb s41 s42 s43 s44 swbank_wires
-XS4 d4 off off off on s41 s42 s43 s44 0 swbank
+XW4 a4 d4 vb vb vb vb s41 s42 s43 s44 off off off on k41 k42 k43 k44 swbank_wires
+XS4 d4 k41 k42 k43 k44 s41 s42 s43 s44 0 swbank
 
 * wires alone, the drain strap and each source group carrying 1 mA
 IWD 0 wd 1m
@@ -29,7 +29,7 @@ IWS1 0 ws1 1m
 IWS2 0 ws2 1m
 IWS3 0 ws3 1m
 IWS4 0 ws4 1m
-XWA wd vb vb vb vb vb ws1 ws2 ws3 ws4 swbank_wires
+XWA wd vb vb vb vb vb ws1 ws2 ws3 ws4 off off off off kw1 kw2 kw3 kw4 swbank_wires
 
 * Conductance against gate voltage. Each switch has its source at VB and its
 * drain 5 mV above and below, so the difference gives the slope at zero bias.

@@ -27,9 +27,12 @@ XDRV6 ph2 g6 vdd 0 drv
 XDRV7 ph3 g7 vdd 0 drv
 XDRV8 ph4 g8 vdd 0 drv
 
-* both banks load the gates, RF and baseband nodes at VB
-XSW1 vb g1 g2 g3 g4 vb vb vb vb 0 swbank
-XSW2 vb g5 g6 g7 g8 vb vb vb vb 0 swbank
+* Load the gates through both banks' wires, RF and baseband nodes at VB,
+* and read them at the bank's pins, behind the gate path.
+XW1 vb d1 vb vb vb vb s11 s12 s13 s14 g1 g2 g3 g4 gate1 gate2 gate3 gate4 swbank_wires
+XSW1 d1 gate1 gate2 gate3 gate4 s11 s12 s13 s14 0 swbank
+XW2 vb d2 vb vb vb vb s21 s22 s23 s24 g5 g6 g7 g8 gate5 gate6 gate7 gate8 swbank_wires
+XSW2 d2 gate5 gate6 gate7 gate8 s21 s22 s23 s24 0 swbank
 
 * wire loads, as in the clock generator bench
 CPH1 ph1 0 40f
@@ -50,7 +53,7 @@ CRUN running 0 5f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk4x) v(g1) v(g2) v(g3) v(g4) v(g5) v(g6) v(g7) v(g8)
+save v(clk4x) v(gate1) v(gate2) v(gate3) v(gate4) v(gate5) v(gate6) v(gate7) v(gate8)
 
 * The first phase rises about 2.2 ns after run at 1.28 GHz, and the second
 * output period after it ends before 13 ns.
@@ -59,14 +62,14 @@ tran 5p 13n 0 5p
 let tran_points = length(time)
 echo tran_points_1280 = $&tran_points
 let clk4x = v(clk4x)
-let g1 = v(g1)
-let g2 = v(g2)
-let g3 = v(g3)
-let g4 = v(g4)
-let g5 = v(g5)
-let g6 = v(g6)
-let g7 = v(g7)
-let g8 = v(g8)
+let g1 = v(gate1)
+let g2 = v(gate2)
+let g3 = v(gate3)
+let g4 = v(gate4)
+let g5 = v(gate5)
+let g6 = v(gate6)
+let g7 = v(gate7)
+let g8 = v(gate8)
 wrdata gates_1280.txt clk4x g1 g2 g3 g4 g5 g6 g7 g8
 destroy all
 
@@ -80,13 +83,13 @@ tran 5p 30.5n 0 20p
 let tran_points = length(time)
 echo tran_points_400 = $&tran_points
 let clk4x = v(clk4x)
-let g1 = v(g1)
-let g2 = v(g2)
-let g3 = v(g3)
-let g4 = v(g4)
-let g5 = v(g5)
-let g6 = v(g6)
-let g7 = v(g7)
-let g8 = v(g8)
+let g1 = v(gate1)
+let g2 = v(gate2)
+let g3 = v(gate3)
+let g4 = v(gate4)
+let g5 = v(gate5)
+let g6 = v(gate6)
+let g7 = v(gate7)
+let g8 = v(gate8)
 wrdata gates_400.txt clk4x g1 g2 g3 g4 g5 g6 g7 g8
 .endc

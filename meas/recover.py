@@ -162,9 +162,23 @@ def held(path, columns, time):
 
 def main(argv=None):
     parser = report.Parser(prog="meas.recover")
-    parser.parse_args(argv)
+    parser.add_argument("--part", choices=["all", "starts", "pauses"], default="all",
+                        help="the forced starts with the 400 MHz run, the CLK4X pauses, or both")
+    options = parser.parse_args(argv)
     names = ["vdd", "running", "ph1", "ph3"] + BANKS[0] + BANKS[1] + ["period", "restart_at", "stop_at"]
 
+    # read the forced starts, the pauses and the lowest clock
+    values = {}
+    if options.part != "pauses":
+        values.update(starts(names))
+    if options.part != "starts":
+        values.update(pauses(names))
+    if options.part != "pauses":
+        values.update(slow_clock())
+    report.figures(values)
+
+
+def starts(names):
     # the wrong ring patterns
     values = {}
     starts = report.matching("recover_start_*.txt")
@@ -177,8 +191,12 @@ def main(argv=None):
         high = farther_from_one(high, count)
     values["start_recover_periods"] = max(periods)
     values["start_phases_high_max"] = high
+    return values
 
-    # the pauses
+
+def pauses(names):
+    # the CLK4X stops with run high
+    values = {}
     stops = report.matching("recover_stop_*.txt")
     report.progress("reading " + " ".join(path.name for path in stops))
     periods, high = [], 1
@@ -199,13 +217,17 @@ def main(argv=None):
     values["running_restored"] = int(restored)
     values["clear_ns"] = 1e9 * max(clear)
     values["timeout_ns"] = 1e9 * min(timeout)
+    return values
 
+
+def slow_clock():
     # the lowest clock
+    values = {}
     slow = report.matching("recover_slow.txt")[0]
     report.progress(f"reading {slow.name}")
     time, columns = wave.read(slow, ["vdd", "running"])
     values["running_held_400"] = int(held(slow, columns, time))
-    report.figures(values)
+    return values
 
 
 if __name__ == "__main__":

@@ -15,9 +15,10 @@ REJECTION_MIN = 18.5
 LOSS_MAX = 3.5
 DCBLK_UNIT = 1.818e-12
 
-# Supply power at 320 MHz, tt: the drivers and gates scale with the switch
-# width and the clock generator does not (Design review, R24).
-GATE_MW = 5.10
+# Supply power at 320 MHz, tt, from the clkgen bench with the gate routes in
+# place: the drivers and gates scale with the switch width and the clock
+# generator does not (Design review, R24).
+GATE_MW = 4.82
 CLOCK_MW = 1.03
 
 
@@ -62,8 +63,8 @@ def main(argv=None):
     parser.add_argument("--out", default="build/model")
     parser.add_argument("--table", default="doc/band_sweep.csv")
     parser.add_argument("--corners", default=",".join(corners.CORNERS))
-    parser.add_argument("--cbb-units", type=numbers, default=[96, 104, 112, 120, 132])
-    parser.add_argument("--lcoil", type=numbers, default=[22.5e-9, 25.25e-9, 28e-9, 31e-9])
+    parser.add_argument("--cbb-units", type=numbers, default=[96, 104, 108, 112, 120, 132])
+    parser.add_argument("--lcoil", type=numbers, default=[22.5e-9, 25.25e-9, 28e-9, 29.5e-9, 31e-9])
     parser.add_argument("--dcblk-units", type=numbers, default=[28, 33, 40, 48])
     parser.add_argument("--width", type=numbers, default=[1.0, 1.1, 1.2, 1.3])
     parser.add_argument("--reuse", action="store_true", help="take each corner's parameters from its last run in OUT")

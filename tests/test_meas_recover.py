@@ -325,3 +325,30 @@ def test_refuses_running_low_at_stop(tmp_path):
     write_case(tmp_path / "recover_stop_0.txt", [set(), {1}, {2}, {3}, {4}] + STEADY, before=11,
                pause=40 * NS, running=[(0.0, 0.0), (1.0, 0.0)])
     check_refusal(run_module(tmp_path), "running is low when CLK4X stops")
+
+
+# parts
+
+@pytest.mark.parametrize("part, present, absent", [
+    ("starts", ["start_recover_periods", "running_held_400"], ["stop_recover_periods", "running_cleared"]),
+    ("pauses", ["stop_recover_periods", "running_cleared", "timeout_ns"], ["start_recover_periods", "running_held_400"]),
+])
+def test_part(tmp_path, part, present, absent):
+    print(f"reading the {part} alone, from a folder that holds only them")
+    write_run(tmp_path)
+    unused = ["recover_stop_0.txt"] if part == "starts" else ["recover_start_0.txt", "recover_slow.txt"]
+    for name in unused:
+        (tmp_path / name).unlink()
+    result = run_module(tmp_path, "--part", part)
+    print(result.stdout)
+    assert result.returncode == 0, result.stderr
+    names = [line.split(" = ")[0] for line in result.stdout.splitlines() if " = " in line]
+    assert all(name in names for name in present)
+    assert not any(name in names for name in absent)
+
+
+def test_part_refuses_missing_files(tmp_path):
+    print("refusing the pauses part from a folder without pauses")
+    write_run(tmp_path)
+    (tmp_path / "recover_stop_0.txt").unlink()
+    check_refusal(run_module(tmp_path, "--part", "pauses"), "no file matches recover_stop_*.txt")
