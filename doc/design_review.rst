@@ -1,8 +1,8 @@
 Design review findings
 ======================
 
-The plan of meinpathfilter was reviewed in three rounds, before and during the
-first transistor cut and before the core was drawn. The table gives each finding, the fix that the design
+The plan of meinpathfilter was reviewed in four rounds: before and during the
+first transistor cut, before the core was drawn, and on the drawn core. The table gives each finding, the fix that the design
 carries, and the bench or run that covers it. Every bench named here is a
 signoff bench of ``signoff/meinpathfilter.toml`` and runs at every corner of
 the specification unless its row names fewer.
@@ -248,3 +248,95 @@ Third review
        clock generator: the ring, the decoders, every master and slave of
        the retimers, both clock gates and every latch.
      - pd (pd_nodes)
+
+Review of the drawn core
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 34 32 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R24
+     - serious
+     - The top level carried no route from each driver to its bank, while
+       the gate benches loaded each gate with 25 fF for it. With the route,
+       power_320 at tt was 6.12 mW against its 6 mW limit.
+     - The top places 25 fF on each gate net (CWG1 to CWG8) until a drawn
+       cell holds the route. The bank is redrawn in 32 fingers of 7.5 µm,
+       which cuts each gate's bank wiring from 71 to 81 fF to 51 to 58 fF,
+       the driver's output wiring drops from 25 fF to 18 fF, and the
+       retimer's output pfet is trimmed (note "Power at 320 MHz with the gate
+       routes"). power_320 is 5.85 mW at tt with the route.
+     - f320 (power_320)
+   * - R25
+     - serious
+     - The band was at the 5 MHz floor at the slow corners. The LPTV model
+       gave bw_320 of 4.81 MHz at ss_hot with 132 baseband units and a
+       25.25 nH coil, and seven transistor tones agreed with it within
+       0.2 dB.
+     - The model's band sweep (``make band-sweep``) chose 108 units (196 pF)
+       and 28 nH with the 60 pF DC blocks. No point at the drawn switch
+       width holds every aim (band 5.5 MHz, rejection 18.5 dB, loss 3.5 dB)
+       at once, and a wider switch breaks power_320, so the point trades
+       0.03 dB of the loss aim at ff_hot for the band and rejection aims
+       (note "Band at 320 MHz under 5 MHz at the slow corners").
+     - model (bw_100, bw_320), agree, ``make offcentre`` and
+       ``make offcentre-model`` (``doc/offcentre.csv``,
+       ``doc/offcentre_model.csv``), f100 and f320 at every corner
+   * - R26
+     - serious
+     - The divider ring only rotated its pattern, so a wrong state after a
+       CLK4X pause stayed wrong, and ``running`` stayed high while CLK4X
+       was stopped.
+     - Flop 1 takes the inverse of q2 instead of q4, which is the same bit
+       in every legal state and makes flops 1 and 2 a two-bit Johnson
+       counter with no illegal cycle. PH1 and PH3 refresh two weakly held
+       nodes, and either one timing out clears ``running``, which sets again
+       only on PH4 in the phase-1 state (notes "Clock generator: the ring did
+       not recover from a wrong state" and "Clock generator: running clears
+       when CLK4X stops").
+     - clkgen_recover at every corner (ring forced to 0101, 0000 and 1101,
+       400 MHz hold), clkgen_pause at ff_hot (CLK4X stopped 20 µs low and
+       high)
+   * - R27
+     - minor
+     - Every bench ties the macro's VSS to the ideal RF ground, and a series
+       inductance in the ground pin moves the upper rejection rows by
+       several dB.
+     - The bench rig can place a resistance and an inductance in VSS. The
+       ground-pin case at ss_hot (0.1 Ω with 0.25 nH and 1 nH) is recorded
+       in ``doc/groundpin.csv``. Every case raises rejection or leaves it
+       within 0.1 dB, so the figures of the ideal ground stand and the design
+       is unchanged.
+     - ``make groundpin``
+   * - R28
+     - minor
+     - The gate buses and poly fingers had no resistance in any netlist.
+     - ``layout/swbank.py`` writes the gate path of each switch (bus, vias,
+       riser, poly contacts and fingers) into the generated wire netlist,
+       and every bench reads the gates at the bank's pins behind it. The
+       path is 54 Ω at tt and 87 Ω at ss_hot, most of it in the poly
+       fingers (note "Gate path of the switch bank").
+     - clkgen, swbank_ron (gate path figures), ``tests/test_swbank_wires.py``
+   * - R29
+     - minor
+     - No filter row had been run under mismatch.
+     - The weakest filter bench, f100 at ss_hot, runs with 20 mismatch
+       samples after each change of the core, outside CI for its cost.
+     - ``make filter-mc`` (``doc/filter_mc.csv``)
+   * - R30
+     - serious
+     - The model, agreement and recovery benches threatened the 30-minute
+       CI aim.
+     - Each new bench is counted in time points before it lands. The model
+       bench runs an operating point, a DC sweep, single AC and noise points
+       and two short clock transients. The agreement bench sets each run's
+       length from the model's settling time and stays under 22,000 points
+       per corner. The 20 µs CLK4X pauses run at ff_hot alone.
+     - the CI wall time and each bench's ``tran_points``
+

@@ -52,14 +52,38 @@ R24) is then far past the 6 mW limit. The model reads every rejection row
 model's guide), so the points at today's width should be confirmed on the
 extracted core with the seven-tone runs before the passives are changed.
 
-## Status
+## Choice
 
-bw_320 stays in `signoff/pending`. The finer sweep at today's width came from
-`python3 -m model.band_sweep --reuse --width 1.0 --cbb-units
-104,108,112,116,120 --lcoil 26.5e-9,28e-9,29.5e-9,31e-9 --dcblk-units 30,33,36`.
+The drawn core then took its gate routes and gate path (Design review, R24
+and R28), and the sweep was run again on it at today's width with
+`python3 -m model.band_sweep --width 1.0 --cbb-units
+100,104,108,112,116,120,124,132 --lcoil 25.25e-9,26.5e-9,28e-9,29.5e-9,31e-9
+--dcblk-units 28,30,33,36,40` (commit 80010b7). Every point of that sweep
+misses at least one aim, so the aims were traded against the limits and
+the model's known bias, which reads rejection low and the 320 MHz loss low
+at the slow corners. The chosen point is 108 units (196 pF), 28 nH and the
+33-unit DC blocks: the band aim holds with margin, the model's worst
+rejection (18.29 dB) sits 0.4 dB under the transistors', and the model's
+il_320 of 3.56 dB at ff_hot stays 0.44 dB inside the limit. Larger coils
+buy rejection but push il_320 towards 4 dB, and smaller capacitors widen the
+band but lose rej_100_hi.
+
+The point was confirmed on the extracted core at commit c10c30c:
+
+| Row | Worst, extracted | Corner |
+|---|---|---|
+| bw_100, bw_320 (model) | 6.35 MHz, 5.61 MHz | ss_hot |
+| 3 dB width from seven tones, 100 and 320 MHz | 6.50 MHz, 5.84 MHz | ss_hot |
+| il_100, il_320 | 2.93 dB, 3.53 dB | ff_hot |
+| rej_100_lo, rej_100_hi | 19.97 dB, 18.72 dB | ss_hot |
+| rej_320_lo, rej_320_hi | 19.51 dB, 21.34 dB | ss_hot |
+
+Every rejection row holds 18.5 dB and the band 5.5 MHz at every corner.
+il_320 at ff_hot misses the 3.5 dB aim by 0.03 dB and meets its 4 dB limit.
 
 ## Runs
 
-`signoff sim signoff/meinpathfilter.toml model --corner C` and `make
-band-sweep`, on the extracted swbank and drv with every other block on its
-schematic.
+`signoff sim signoff/meinpathfilter.toml model --corner C`, `signoff sim
+signoff/meinpathfilter.toml f100 f320 --corner tt,ss_cold,ss_hot,ff_hot`,
+`make offcentre` and `make band-sweep`, on the extracted swbank and drv with
+every other block on its schematic.
