@@ -19,6 +19,16 @@ def limits(config):
     return rows
 
 
+def source(row, default):
+    # the model's rows come from the model, fed by block runs of the same cells
+    bench = row.get("figure", "").split(".")[0]
+    if bench == "model":
+        return f"LPTV model, block runs on the {default}"
+    if bench == "agree":
+        return f"LPTV model against the {default}"
+    return default
+
+
 def bound(row):
     if "min" in row and "max" in row:
         return f"{row['min']:g} to {row['max']:g}" if row["min"] != row["max"] else f"= {row['min']:g}"
@@ -67,7 +77,7 @@ def main():
             except (TypeError, ValueError):
                 cells.append(value or "not run")
         unit = row.get("unit", "")
-        lines.append(f"| {name} | {row.get('about', '')} | {bound(row)} {unit} | " + " | ".join(cells) + f" | {options.source or netlists[name]} |")
+        lines.append(f"| {name} | {row.get('about', '')} | {bound(row)} {unit} | " + " | ".join(cells) + f" | {source(row, options.source or netlists[name])} |")
 
     text = [
         "# meinpathfilter datasheet",

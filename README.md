@@ -56,63 +56,87 @@ signed off by `signoff/swbank.toml` and `signoff/drv.toml`.
 
 ## Results
 
-The extracted figures come from `signoff run signoff/meinpathfilter.toml` in
-the `.ci/run` of commit 1a91550 (a fresh clone with an empty HOME, SIGNOFF
-OPEN, 24 min 20 s of wall time and 158 CPU-minutes on 8 cores). They run the
-drawn switch banks and drivers from their extracted netlists, with the
-bank's generated wire resistance, and every other block on its schematic.
-The schematic figures come from `signoff sim signoff/meinpathfilter.toml
-BENCH --corner C --schematic` on commit 98cd68c (the same circuit), at the
-extracted run's worst corner, where the switch gates carry only the benches'
-25 fF of route. Those clkgen figures were made before the bench's step
-control was tightened, so their late-start case reads the edges a little
-slow. `make datasheet` writes every extracted figure at every corner to
-`doc/datasheet.md`, here from the same CI run. The margin is the distance
-from the limit at the worst corner, negative where it is missed. The last two rows are the drawn cells'
-own rows, from `signoff/swbank.toml` and `signoff/drv.toml` in the same CI
-run.
+The figures come from `signoff run signoff/meinpathfilter.toml` in the
+`.ci/run` of commit 6fe9ce3 (a fresh clone with an empty HOME, SIGNOFF OPEN,
+11 min 34 s of wall time and 75 CPU-minutes on 8 cores). They run the drawn
+switch banks and drivers from their extracted netlists, with the bank's
+generated wire resistance and gate path, and every other block on its
+schematic. The rows bw_100, bw_320, nf_320 and model_agreement come from the
+LPTV model, whose parameters the model bench takes from block runs of the
+same extracted cells at each corner. `make datasheet` writes every figure at
+every corner to `doc/datasheet.md`, here from the same CI run. The margin is
+the distance from the limit at the worst corner, negative where it is
+missed. The last two rows are the drawn cells' own rows, from
+`signoff/swbank.toml` and `signoff/drv.toml` in the same CI run.
 
-| Row | Figure (bench) | Limit | Schematic, worst | Extracted, tt | Extracted, worst | Margin | Status |
-|---|---|---|---|---|---|---|---|
-| il_100 | insertion loss at 100 MHz (f100) | ≤ 4 dB | 2.91 dB, ff_hot | 2.73 dB | 2.95 dB, ff_hot | 1.05 dB | met |
-| il_320 | insertion loss at 320 MHz (f320) | ≤ 4 dB | 3.28 dB, ff_hot | 3.19 dB | 3.28 dB, ff_hot | 0.72 dB | met |
-| rej_100_lo | rejection 50 MHz below 100 MHz (f100) | ≥ 18 dB | 20.48 dB, ss_hot | 24.51 dB | 20.01 dB, ss_hot | 2.01 dB | met |
-| rej_100_hi | rejection 50 MHz above 100 MHz (f100) | ≥ 18 dB | 18.90 dB, ss_hot | 22.63 dB | 18.56 dB, ss_hot | 0.56 dB | met |
-| rej_320_lo | rejection 50 MHz below 320 MHz (f320) | ≥ 18 dB | 20.49 dB, ss_hot | 25.22 dB | 19.45 dB, ss_hot | 1.45 dB | met |
-| rej_320_hi | rejection 50 MHz above 320 MHz (f320) | ≥ 18 dB | 22.19 dB, ss_hot | 26.75 dB | 21.40 dB, ss_hot | 3.40 dB | met |
-| function_tt, function | insertion loss at 180 MHz (f180) | ≤ 4 dB | 2.44 dB, ff_hot | 2.40 dB | 2.47 dB, ff_hot | 1.53 dB | met |
-| power_320 | supply power at 320 MHz (f320) | ≤ 6 mW | 4.90 mW, tt | 5.93 mW | tt only | 0.07 mW | met |
-| wake_100 | wake-up at 100 MHz (wake) | ≤ 1 µs | 0.17 µs, ss_cold | 0.15 µs | 0.17 µs, ss_cold | 0.83 µs | met |
-| pd_current | power-down current (pd) | ≤ 4 µA | 2.06 µA, ff_hot | ff_hot only | 2.06 µA, ff_hot | 1.94 µA | met |
-| divider_start | first phase to rise (clkgen) | 1 | 1 at every corner | 1 | 1 at every corner | | met |
-| il_434 (stretch) | insertion loss at 434 MHz (f434) | ≤ 5 dB | 4.36 dB, ff_hot | 4.06 dB | 4.36 dB, ff_hot | 0.64 dB | met |
-| gate_gap_min | smallest gap between switch gates at 0.75 V (clkgen) | ≥ 0 ps | 0.54 ps, ff_hot | 17.17 ps | 3.73 ps, ff_hot | 3.73 ps | met |
-| gate_gap_max | largest gap between switch gates at 0.75 V (clkgen) | ≤ 25 ps | 28.78 ps, ss_cold | 19.43 ps | 39.05 ps, ss_cold | −14.05 ps | open |
-| gate_gap_mismatch_min | smallest gap at the switch's turn-on level, 20 samples (clkgen_mc) | ≥ 0 ps | 11.27 ps, ff_hot | ff_hot only | 18.24 ps, ff_hot | 18.24 ps | met |
-| gate_gap_mismatch_max | largest gap at the switch's turn-on level, 20 samples (clkgen_mc) | ≤ 25 ps | 91.09 ps, ss_cold | ss_cold only | 120.83 ps, ss_cold | −95.83 ps | open |
-| gate_fall | switch-gate fall, 10 to 90 % (clkgen) | ≤ 80 ps | 80.54 ps, ss_hot | 70.00 ps | 89.78 ps, ss_hot | −9.78 ps | open |
-| gate_rise | switch-gate rise, 10 to 90 % (clkgen) | ≤ 150 ps | 150.01 ps, ss_cold | 133.48 ps | 183.96 ps, ss_cold | −33.96 ps | open |
-| pd_nodes | worst clkgen node from its rail in power-down (pd) | ≤ 50 mV | 0.24 mV, ff_hot | 0.001 mV | 0.24 mV, ff_hot | 49.76 mV | met |
-| pd_leak_budget | drivers and clkgen leakage in power-down (leak) | ≤ 0.8 µA | 0.47 µA, ff_hot | ff_hot only | 0.47 µA, ff_hot | 0.33 µA | met |
-| swbank `ron` | one switch at VB, gate at VDD, with its wires (swbank_ron) | ≤ 7 Ω | not run | 4.60 Ω | 7.30 Ω, ss_hot | −0.30 Ω | open |
-| drv `gate_fall` | one driver on one drawn switch (drv_fall) | ≤ 80 ps | not run | 61.6 ps | 78.8 ps, ss_hot | 1.2 ps | met |
+| Row | Figure (bench) | Limit | tt | Worst | Margin | Status |
+|---|---|---|---|---|---|---|
+| il_100 | insertion loss at 100 MHz (f100) | ≤ 4 dB | 2.68 dB | 2.93 dB, ff_hot | 1.07 dB | met |
+| il_320 | insertion loss at 320 MHz (f320) | ≤ 4 dB | 3.34 dB | 3.53 dB, ff_hot | 0.47 dB | met |
+| rej_100_lo | rejection 50 MHz below 100 MHz (f100) | ≥ 18 dB | 24.39 dB | 19.97 dB, ss_hot | 1.97 dB | met |
+| rej_100_hi | rejection 50 MHz above 100 MHz (f100) | ≥ 18 dB | 22.45 dB | 18.72 dB, ss_hot | 0.72 dB | met |
+| rej_320_lo | rejection 50 MHz below 320 MHz (f320) | ≥ 18 dB | 25.26 dB | 19.51 dB, ss_hot | 1.51 dB | met |
+| rej_320_hi | rejection 50 MHz above 320 MHz (f320) | ≥ 18 dB | 26.66 dB | 21.34 dB, ss_hot | 3.34 dB | met |
+| bw_100 | 3 dB width at 100 MHz, from the peak (model) | 5 to 20 MHz | 7.52 MHz | 6.35 MHz, ss_hot | 1.35 MHz | met |
+| bw_320 | 3 dB width at 320 MHz, from the peak (model) | 5 to 20 MHz | 6.95 MHz | 5.61 MHz, ss_hot | 0.61 MHz | met |
+| model_agreement | centre loss, model against transistors (agree) | ≤ 0.5 dB | 0.12 dB | 0.18 dB, ss_cold | 0.32 dB | met |
+| function_tt, function | insertion loss at 180 MHz (f180) | ≤ 4 dB | 2.40 dB | 2.54 dB, ff_hot | 1.46 dB | met |
+| power_320 | supply power at 320 MHz, gate routes in place (f320) | ≤ 6 mW | 5.85 mW | tt only | 0.15 mW | met |
+| wake_100 | wake-up at 100 MHz (wake) | ≤ 1 µs | 0.13 µs | 0.15 µs, ss_hot | 0.85 µs | met |
+| pd_current | power-down current (pd) | ≤ 4 µA | ff_hot only | 2.06 µA, ff_hot | 1.94 µA | met |
+| divider_start | first phase to rise (clkgen) | 1 | 1 | 1 at every corner | | met |
+| nf_320 (stretch) | noise figure at 320 MHz, a model estimate with harmonic folding (model) | ≤ 6 dB | 2.54 dB | 3.13 dB, ff_hot | 2.87 dB | met |
+| il_434 (stretch) | insertion loss at 434 MHz (f434) | ≤ 5 dB | 4.32 dB | 4.75 dB, ff_hot | 0.25 dB | met |
+| divider_recover_start | periods to one phase at a time from 0101, 0000, 1101 (clkgen_recover) | ≤ 5.5 | 4.69 | 4.98, ss_cold | 0.52 | met |
+| divider_recover_stop | periods to one phase at a time after 20 µs CLK4X stops (clkgen_pause) | ≤ 5.5 | ff_hot only | 4.06, ff_hot | 1.44 | met |
+| running_clear, running_restore, running_hold_400 | `running` falls in each stop, rises after it, holds at 400 MHz | 1 | 1 | 1 | | met |
+| gate_gap_min | smallest gap between switch gates at 0.75 V (clkgen) | ≥ 0 ps | 17.86 ps | 2.88 ps, ff_hot | 2.88 ps | met |
+| gate_gap_max | largest gap between switch gates at 0.75 V (clkgen) | ≤ 25 ps | 19.74 ps | 40.47 ps, ss_cold | −15.47 ps | open |
+| gate_gap_mismatch_min | smallest gap at the switch's turn-on level, 20 samples (clkgen_mc) | ≥ 0 ps | ff_hot only | 15.81 ps, ff_hot | 15.81 ps | met |
+| gate_gap_mismatch_max | largest gap at the switch's turn-on level, 20 samples (clkgen_mc) | ≤ 25 ps | ss_cold only | 115.34 ps, ss_cold | −90.34 ps | open |
+| gate_fall | switch-gate fall at the bank's pins, 10 to 90 % (clkgen) | ≤ 80 ps | 81.32 ps | 108.99 ps, ss_hot | −28.99 ps | open |
+| gate_rise | switch-gate rise at the bank's pins, 10 to 90 % (clkgen) | ≤ 150 ps | 150.17 ps | 194.79 ps, ss_cold | −44.79 ps | open |
+| pd_nodes | worst clkgen node from its rail in power-down (pd) | ≤ 50 mV | 0.007 mV | 0.24 mV, ff_hot | 49.76 mV | met |
+| pd_leak_budget | drivers and clkgen leakage in power-down (leak) | ≤ 0.8 µA | ff_hot only | 0.47 µA, ff_hot | 0.33 µA | met |
+| swbank `ron` | one switch at VB, gate at VDD, with its wires (swbank_ron) | ≤ 7 Ω | 4.48 Ω | 7.15 Ω, ss_hot | −0.15 Ω | open |
+| drv `gate_fall` | one driver on one drawn switch (drv_fall) | ≤ 80 ps | 60.3 ps | 77.0 ps, ss_hot | 3.0 ps | met |
 
-At tt the retimed clock generator draws 1.03 mW and the eight drivers 5.10 mW
-with the switch-gate charge on the extracted core (clkgen bench, 1.28 GHz).
-The drawn gate wiring slows the gates past their limits at the slow corners,
-and the driver's high-threshold last stage spreads the gap over the corners
-(notes "Gate load of the drawn core" and "Retimed phase outputs of the clock
-generator"). The CI run keeps within its 30-minute aim since the pd and
-clkgen benches were cut (note "Whole-macro runs over their CPU budget").
-The rows bw_100, bw_320, nf_320 and
-model_agreement need the LPTV model, and the seq and flow rows need the
-sequencer's own benches. Those, and every open row above, are listed with
-their reasons in `signoff/pending`.
+At tt the clock generator draws 1.03 mW and the eight drivers 4.82 mW with
+the switch-gate charge and the gate routes (clkgen bench, 1.28 GHz). The
+gate path of the drawn bank (54 Ω at tt, mostly poly) and its wiring slow
+the gates past their limits, and the driver's high-threshold last stage
+spreads the gap over the corners (notes "Gate load of the drawn core", "Gate
+path of the switch bank" and "Retimed phase outputs of the clock
+generator"). The sequencer's bench, reset test and flow rows are not built
+yet. Those, and every open row above, are listed with their reasons in
+`signoff/pending`.
 
-`doc/crossings.md` gives each block at three crossings of the ranges on the
-extracted core (commits 98cd68c and 6e90827), and `doc/offcentre.csv` the gains at
-fc −/+ 4 and 8 MHz on the extracted core with the retimed clock generator
-(commit d1650a8).
+The band was chosen with the model (note "Band at 320 MHz under 5 MHz at the
+slow corners"). Seven tones 2 MHz apart on the extracted core (`make
+offcentre`, commit 80010b7 with the chosen passives, the same circuit as
+6fe9ce3) and the model at the same points (`make offcentre-model`, commit
+c10c30c) give:
+
+| Centre, corner | 3 dB width from the tones, extracted | Same from the model's points | Model, from its peak | Model's peak from fc |
+|---|---|---|---|---|
+| 100 MHz, tt | 7.67 MHz | 7.68 MHz | 7.52 MHz | −0.48 MHz |
+| 100 MHz, ss_hot | 6.50 MHz | 6.46 MHz | 6.35 MHz | −0.35 MHz |
+| 100 MHz, ss_cold | 6.70 MHz | 6.65 MHz | 6.57 MHz | −0.34 MHz |
+| 320 MHz, tt | 7.16 MHz | 7.18 MHz | 6.95 MHz | +0.98 MHz |
+| 320 MHz, ss_hot | 5.84 MHz | 5.76 MHz | 5.61 MHz | +0.65 MHz |
+| 320 MHz, ss_cold | 5.99 MHz | 5.97 MHz | 5.74 MHz | +0.74 MHz |
+
+`doc/groundpin.csv` gives the filter rows at ss_hot with 0.1 Ω and 0.25 nH
+or 1 nH in the macro's VSS, every figure above assuming the ideal ground of
+the benches: the inductance raises the upper rejection rows (rej_100_hi
+19.36 and 21.54 dB, rej_320_hi 23.48 and 40.47 dB against 18.72 and
+21.34 dB) and rej_320_lo by up to 0.97 dB, lowers rej_100_lo by at most
+0.06 dB and lowers both losses by at most 0.23 dB (`make groundpin`, commit
+c10c30c). `doc/filter_mc.csv` gives f100 at ss_hot with 20 mismatch
+samples: rej_100_hi from 18.54 to 18.90 dB (sigma 0.09 dB) and il_100 from
+2.34 to 2.39 dB (`make filter-mc`, commit c10c30c). `doc/crossings.md` gives
+each block at three crossings of the ranges on an earlier extracted core
+(commits 98cd68c and 6e90827), before the gate path and the chosen passives.
 
 ## Getting started
 
