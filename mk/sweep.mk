@@ -10,6 +10,7 @@ PIN ?=
 SWEEP_JOBS ?= 3
 JOBS ?= 3
 OFFCENTRE_FLAGS ?=
+CROSSINGS_NOTE ?= clkgen=the gate rows are listed in signoff/pending; the extracted capacitance of the bank and driver does not follow the cap corner, only their resistance does
 CROSSINGS_FLAGS ?=
 
 # Sweep DC block, coil and switch width
@@ -32,7 +33,7 @@ filter-mc: build
 
 # Run the shortest bench of each block at the crossings
 crossings: build
-	$(PYTHON) scripts/crossings.py --out $(CROSSINGS_OUT) --table doc/crossings.md $(if $(PIN),--pin $(PIN)) $(CROSSINGS_FLAGS) -j $(JOBS)
+	$(PYTHON) scripts/crossings.py --out $(CROSSINGS_OUT) --table doc/crossings.md $(if $(PIN),--pin $(PIN)) --note "$(CROSSINGS_NOTE)" $(CROSSINGS_FLAGS) -j $(JOBS)
 
 # Run the driver pair on matched inputs at every corner
 DRV_PAIR_OUT ?= build/drv_pair

@@ -53,7 +53,7 @@ def main():
     parser.add_argument("-j", dest="cores", type=int, default=3)
     args = parser.parse_args()
     os.chdir(ROOT)
-    out = Path(args.out).resolve()
+    out = Path(args.out)
     notes = dict(note.split("=", 1) for note in args.note)
 
     # Choose the configuration and the crossings

@@ -241,6 +241,20 @@ def finished(folder, inputs):
     return result if inputs is None or result.get("inputs") == inputs else None
 
 
+def write_runs(table, header, fields, rows, label):
+    # a CSV of one row per run under its comment line; a run that failed carries a note
+    table = Path(table)
+    with open(table, "w", newline="") as handle:
+        handle.write(f"# {header} Do not edit.\n")
+        writer = csv.DictWriter(handle, fieldnames=fields)
+        writer.writeheader()
+        writer.writerows(rows)
+    print(f"wrote {table}", flush=True)
+    failed = [row for row in rows if "note" in row]
+    if failed:
+        sys.exit(f"{label}: {len(failed)} of {len(rows)} runs failed")
+
+
 def simulate(label, command, folder, bench, reuse, lock, inputs=None):
     # run one bench at one corner, or take its finished result
     record = folder / "result.json"

@@ -135,8 +135,12 @@ the benches: the inductance raises the upper rejection rows (rej_100_hi
 c10c30c). `doc/filter_mc.csv` gives f100 at ss_hot with 20 mismatch
 samples: rej_100_hi from 18.54 to 18.90 dB (sigma 0.09 dB) and il_100 from
 2.34 to 2.39 dB (`make filter-mc`, commit c10c30c). `doc/crossings.md` gives
-each block at three crossings of the ranges on an earlier extracted core
-(commits 98cd68c and 6e90827), before the gate path and the chosen passives.
+each block at three crossings of the ranges on the extracted bank and
+drivers (`make crossings`, commit 5b0ed74): every filter, wake and
+power-down row holds there; the gate rows miss as they do at the corners
+(gate_fall up to 99.6 ps, gate_rise up to 184.6 ps at ss_hot_low_rc), and
+the supply draws 7.59 mW at ff_hot_high_rc against power_320's 6 mW, a
+row the specification sets at tt.
 
 ## Getting started
 

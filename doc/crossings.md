@@ -4,9 +4,9 @@
 
 Each block's shortest bench is run once at the crossings of the specification's ranges,
 which sign-off does not run. Every figure is from the extracted swbank and drv with every
-other block on its schematic of commit 6e90827 and 98cd68c, and is judged against the
-limit of its row in the specification. A row that the specification sets at one corner is
-still shown against its limit, and is marked as such.
+other block on its schematic of commit 5b0ed74, and is judged against the limit of its row
+in the specification. A row that the specification sets at one corner is still shown
+against its limit, and is marked as such.
 
 | Crossing | Process | VDD | Temperature | Passives |
 |---|---|---|---|---|
@@ -18,54 +18,54 @@ still shown against its limit, and is marked as such.
 
 | Bench | Crossing | Row | Figure | Limit | Status | Note |
 |---|---|---|---|---|---|---|
-| clkgen | ff_low_hot | divider_start | 1 | = 1 | met | the gate rows are listed in signoff/pending; Magic capacitance does not follow the cap corner, so ss_hot_low_rc repeats ss_hot |
-| clkgen | ff_low_hot | gate_gap_min | 21.99 ps | ≥ 0 ps | met | the gate rows are listed in signoff/pending; Magic capacitance does not follow the cap corner, so ss_hot_low_rc repeats ss_hot |
-| clkgen | ff_low_hot | gate_gap_max | 24.33 ps | ≤ 25 ps | met | the gate rows are listed in signoff/pending; Magic capacitance does not follow the cap corner, so ss_hot_low_rc repeats ss_hot |
-| clkgen | ff_low_hot | gate_rise | 152.1 ps | ≤ 150 ps | missed by 2.08 ps | the gate rows are listed in signoff/pending; Magic capacitance does not follow the cap corner, so ss_hot_low_rc repeats ss_hot |
-| clkgen | ff_low_hot | gate_fall | 78.97 ps | ≤ 80 ps | met | the gate rows are listed in signoff/pending; Magic capacitance does not follow the cap corner, so ss_hot_low_rc repeats ss_hot |
-| clkgen | ss_hot_low_rc | divider_start | 1 | = 1 | met | the gate rows are listed in signoff/pending; Magic capacitance does not follow the cap corner, so ss_hot_low_rc repeats ss_hot |
-| clkgen | ss_hot_low_rc | gate_gap_min | 34.61 ps | ≥ 0 ps | met | the gate rows are listed in signoff/pending; Magic capacitance does not follow the cap corner, so ss_hot_low_rc repeats ss_hot |
-| clkgen | ss_hot_low_rc | gate_gap_max | 37.9 ps | ≤ 25 ps | missed by 12.9 ps | the gate rows are listed in signoff/pending; Magic capacitance does not follow the cap corner, so ss_hot_low_rc repeats ss_hot |
-| clkgen | ss_hot_low_rc | gate_rise | 172.5 ps | ≤ 150 ps | missed by 22.5 ps | the gate rows are listed in signoff/pending; Magic capacitance does not follow the cap corner, so ss_hot_low_rc repeats ss_hot |
-| clkgen | ss_hot_low_rc | gate_fall | 89.78 ps | ≤ 80 ps | missed by 9.78 ps | the gate rows are listed in signoff/pending; Magic capacitance does not follow the cap corner, so ss_hot_low_rc repeats ss_hot |
-| clkgen | ff_hot_high_rc | divider_start | 1 | = 1 | met | the gate rows are listed in signoff/pending; Magic capacitance does not follow the cap corner, so ss_hot_low_rc repeats ss_hot |
-| clkgen | ff_hot_high_rc | gate_gap_min | 3.725 ps | ≥ 0 ps | met | the gate rows are listed in signoff/pending; Magic capacitance does not follow the cap corner, so ss_hot_low_rc repeats ss_hot |
-| clkgen | ff_hot_high_rc | gate_gap_max | 5.441 ps | ≤ 25 ps | met | the gate rows are listed in signoff/pending; Magic capacitance does not follow the cap corner, so ss_hot_low_rc repeats ss_hot |
-| clkgen | ff_hot_high_rc | gate_rise | 122.9 ps | ≤ 150 ps | met | the gate rows are listed in signoff/pending; Magic capacitance does not follow the cap corner, so ss_hot_low_rc repeats ss_hot |
-| clkgen | ff_hot_high_rc | gate_fall | 68.45 ps | ≤ 80 ps | met | the gate rows are listed in signoff/pending; Magic capacitance does not follow the cap corner, so ss_hot_low_rc repeats ss_hot |
-| f100 | ff_low_hot | il_100 | 2.846 dB | ≤ 4 dB | met |  |
-| f100 | ff_low_hot | rej_100_lo | 22.9 dB | ≥ 18 dB | met |  |
-| f100 | ff_low_hot | rej_100_hi | 19.55 dB | ≥ 18 dB | met |  |
-| f100 | ss_hot_low_rc | il_100 | 2.819 dB | ≤ 4 dB | met |  |
-| f100 | ss_hot_low_rc | rej_100_lo | 22.05 dB | ≥ 18 dB | met |  |
-| f100 | ss_hot_low_rc | rej_100_hi | 18.68 dB | ≥ 18 dB | met |  |
-| f100 | ff_hot_high_rc | il_100 | 2.577 dB | ≤ 4 dB | met |  |
-| f100 | ff_hot_high_rc | rej_100_lo | 22.63 dB | ≥ 18 dB | met |  |
-| f100 | ff_hot_high_rc | rej_100_hi | 21.68 dB | ≥ 18 dB | met |  |
-| f320 | ff_low_hot | il_320 | 2.896 dB | ≤ 4 dB | met | power_320 is judged at tt |
-| f320 | ff_low_hot | rej_320_lo | 21.9 dB | ≥ 18 dB | met | power_320 is judged at tt |
-| f320 | ff_low_hot | rej_320_hi | 23.4 dB | ≥ 18 dB | met | power_320 is judged at tt |
-| f320 | ff_low_hot | power_320 | 4.885 mW | ≤ 6 mW | met | row judged at tt only; power_320 is judged at tt |
-| f320 | ss_hot_low_rc | il_320 | 2.688 dB | ≤ 4 dB | met | power_320 is judged at tt |
-| f320 | ss_hot_low_rc | rej_320_lo | 20.45 dB | ≥ 18 dB | met | power_320 is judged at tt |
-| f320 | ss_hot_low_rc | rej_320_hi | 21.8 dB | ≥ 18 dB | met | power_320 is judged at tt |
-| f320 | ss_hot_low_rc | power_320 | 4.751 mW | ≤ 6 mW | met | row judged at tt only; power_320 is judged at tt |
-| f320 | ff_hot_high_rc | il_320 | 3.356 dB | ≤ 4 dB | met | power_320 is judged at tt |
-| f320 | ff_hot_high_rc | rej_320_lo | 24.57 dB | ≥ 18 dB | met | power_320 is judged at tt |
-| f320 | ff_hot_high_rc | rej_320_hi | 26.35 dB | ≥ 18 dB | met | power_320 is judged at tt |
-| f320 | ff_hot_high_rc | power_320 | 7.625 mW | ≤ 6 mW | missed by 1.63 mW | row judged at tt only; power_320 is judged at tt |
-| wake | ff_low_hot | wake_100 | 0.14 us | ≤ 1 us | met |  |
-| wake | ss_hot_low_rc | wake_100 | 0.15 us | ≤ 1 us | met |  |
-| wake | ff_hot_high_rc | wake_100 | 0.16 us | ≤ 1 us | met |  |
+| clkgen | ff_low_hot | divider_start | 1 | = 1 | met | the gate rows are listed in signoff/pending; the extracted capacitance of the bank and driver does not follow the cap corner, only their resistance does |
+| clkgen | ff_low_hot | gate_gap_min | 21.87 ps | ≥ 0 ps | met | the gate rows are listed in signoff/pending; the extracted capacitance of the bank and driver does not follow the cap corner, only their resistance does |
+| clkgen | ff_low_hot | gate_gap_max | 24.04 ps | ≤ 25 ps | met | the gate rows are listed in signoff/pending; the extracted capacitance of the bank and driver does not follow the cap corner, only their resistance does |
+| clkgen | ff_low_hot | gate_rise | 160.6 ps | ≤ 150 ps | missed by 10.6 ps | the gate rows are listed in signoff/pending; the extracted capacitance of the bank and driver does not follow the cap corner, only their resistance does |
+| clkgen | ff_low_hot | gate_fall | 85.38 ps | ≤ 80 ps | missed by 5.38 ps | the gate rows are listed in signoff/pending; the extracted capacitance of the bank and driver does not follow the cap corner, only their resistance does |
+| clkgen | ss_hot_low_rc | divider_start | 1 | = 1 | met | the gate rows are listed in signoff/pending; the extracted capacitance of the bank and driver does not follow the cap corner, only their resistance does |
+| clkgen | ss_hot_low_rc | gate_gap_min | 36.85 ps | ≥ 0 ps | met | the gate rows are listed in signoff/pending; the extracted capacitance of the bank and driver does not follow the cap corner, only their resistance does |
+| clkgen | ss_hot_low_rc | gate_gap_max | 39.45 ps | ≤ 25 ps | missed by 14.5 ps | the gate rows are listed in signoff/pending; the extracted capacitance of the bank and driver does not follow the cap corner, only their resistance does |
+| clkgen | ss_hot_low_rc | gate_rise | 184.6 ps | ≤ 150 ps | missed by 34.6 ps | the gate rows are listed in signoff/pending; the extracted capacitance of the bank and driver does not follow the cap corner, only their resistance does |
+| clkgen | ss_hot_low_rc | gate_fall | 99.64 ps | ≤ 80 ps | missed by 19.6 ps | the gate rows are listed in signoff/pending; the extracted capacitance of the bank and driver does not follow the cap corner, only their resistance does |
+| clkgen | ff_hot_high_rc | divider_start | 1 | = 1 | met | the gate rows are listed in signoff/pending; the extracted capacitance of the bank and driver does not follow the cap corner, only their resistance does |
+| clkgen | ff_hot_high_rc | gate_gap_min | 0.7648 ps | ≥ 0 ps | met | the gate rows are listed in signoff/pending; the extracted capacitance of the bank and driver does not follow the cap corner, only their resistance does |
+| clkgen | ff_hot_high_rc | gate_gap_max | 2.48 ps | ≤ 25 ps | met | the gate rows are listed in signoff/pending; the extracted capacitance of the bank and driver does not follow the cap corner, only their resistance does |
+| clkgen | ff_hot_high_rc | gate_rise | 145.3 ps | ≤ 150 ps | met | the gate rows are listed in signoff/pending; the extracted capacitance of the bank and driver does not follow the cap corner, only their resistance does |
+| clkgen | ff_hot_high_rc | gate_fall | 84.41 ps | ≤ 80 ps | missed by 4.41 ps | the gate rows are listed in signoff/pending; the extracted capacitance of the bank and driver does not follow the cap corner, only their resistance does |
+| f100 | ff_low_hot | il_100 | 2.833 dB | ≤ 4 dB | met |  |
+| f100 | ff_low_hot | rej_100_lo | 23.64 dB | ≥ 18 dB | met |  |
+| f100 | ff_low_hot | rej_100_hi | 20.31 dB | ≥ 18 dB | met |  |
+| f100 | ss_hot_low_rc | il_100 | 2.761 dB | ≤ 4 dB | met |  |
+| f100 | ss_hot_low_rc | rej_100_lo | 21.97 dB | ≥ 18 dB | met |  |
+| f100 | ss_hot_low_rc | rej_100_hi | 18.61 dB | ≥ 18 dB | met |  |
+| f100 | ff_hot_high_rc | il_100 | 2.549 dB | ≤ 4 dB | met |  |
+| f100 | ff_hot_high_rc | rej_100_lo | 23.4 dB | ≥ 18 dB | met |  |
+| f100 | ff_hot_high_rc | rej_100_hi | 22.51 dB | ≥ 18 dB | met |  |
+| f320 | ff_low_hot | il_320 | 3.123 dB | ≤ 4 dB | met |  |
+| f320 | ff_low_hot | rej_320_lo | 23 dB | ≥ 18 dB | met |  |
+| f320 | ff_low_hot | rej_320_hi | 24.34 dB | ≥ 18 dB | met |  |
+| f320 | ff_low_hot | power_320 | 4.826 mW | ≤ 6 mW | met | row judged at tt only |
+| f320 | ss_hot_low_rc | il_320 | 2.851 dB | ≤ 4 dB | met |  |
+| f320 | ss_hot_low_rc | rej_320_lo | 20.35 dB | ≥ 18 dB | met |  |
+| f320 | ss_hot_low_rc | rej_320_hi | 21.78 dB | ≥ 18 dB | met |  |
+| f320 | ss_hot_low_rc | power_320 | 4.688 mW | ≤ 6 mW | met | row judged at tt only |
+| f320 | ff_hot_high_rc | il_320 | 3.572 dB | ≤ 4 dB | met |  |
+| f320 | ff_hot_high_rc | rej_320_lo | 25.78 dB | ≥ 18 dB | met |  |
+| f320 | ff_hot_high_rc | rej_320_hi | 27.34 dB | ≥ 18 dB | met |  |
+| f320 | ff_hot_high_rc | power_320 | 7.59 mW | ≤ 6 mW | missed by 1.59 mW | row judged at tt only |
+| wake | ff_low_hot | wake_100 | 0.12 us | ≤ 1 us | met |  |
+| wake | ss_hot_low_rc | wake_100 | 0.13 us | ≤ 1 us | met |  |
+| wake | ff_hot_high_rc | wake_100 | 0.14 us | ≤ 1 us | met |  |
 | pd | ff_low_hot | pd_current | 1.484 uA | ≤ 4 uA | met | row judged at ff_hot only |
 | pd | ff_low_hot | pd_nodes | 0.1451 mV | ≤ 50 mV | met |  |
-| pd | ss_hot_low_rc | pd_current | 1.173 uA | ≤ 4 uA | met | row judged at ff_hot only |
-| pd | ss_hot_low_rc | pd_nodes | 0.004678 mV | ≤ 50 mV | met |  |
-| pd | ff_hot_high_rc | pd_current | 1.709 uA | ≤ 4 uA | met | row judged at ff_hot only |
+| pd | ss_hot_low_rc | pd_current | 1.172 uA | ≤ 4 uA | met | row judged at ff_hot only |
+| pd | ss_hot_low_rc | pd_nodes | 0.008001 mV | ≤ 50 mV | met |  |
+| pd | ff_hot_high_rc | pd_current | 1.708 uA | ≤ 4 uA | met | row judged at ff_hot only |
 | pd | ff_hot_high_rc | pd_nodes | 0.2364 mV | ≤ 50 mV | met |  |
-| leak | ff_low_hot | pd_leak_budget | 0.2447 uA | ≤ 0.8 uA | met | row judged at ff_hot only |
-| leak | ss_hot_low_rc | pd_leak_budget | 0.008154 uA | ≤ 0.8 uA | met | row judged at ff_hot only |
-| leak | ff_hot_high_rc | pd_leak_budget | 0.4673 uA | ≤ 0.8 uA | met | row judged at ff_hot only |
+| leak | ff_low_hot | pd_leak_budget | 0.2448 uA | ≤ 0.8 uA | met | row judged at ff_hot only |
+| leak | ss_hot_low_rc | pd_leak_budget | 0.008161 uA | ≤ 0.8 uA | met | row judged at ff_hot only |
+| leak | ff_hot_high_rc | pd_leak_budget | 0.4674 uA | ≤ 0.8 uA | met | row judged at ff_hot only |
 
 ## Runs
 
@@ -74,21 +74,21 @@ every transient of a bench (nine for clkgen, two for pd).
 
 | Bench | Crossing | Command | Time points | CPU seconds |
 |---|---|---|---|---|
-| clkgen | ff_low_hot | `signoff sim signoff/crossings/crossings.toml clkgen --corner ff_low_hot --out /work/runs/int/crossings/clkgen_ff_low_hot -j 1` | 91667 | 357 |
-| clkgen | ss_hot_low_rc | `signoff sim signoff/crossings/crossings.toml clkgen --corner ss_hot_low_rc --out /work/runs/int/crossings/clkgen_ss_hot_low_rc -j 1` | 90402 | 328 |
-| clkgen | ff_hot_high_rc | `signoff sim signoff/crossings/crossings.toml clkgen --corner ff_hot_high_rc --out /work/runs/int/crossings/clkgen_ff_hot_high_rc -j 1` | 97397 | 428 |
-| f100 | ff_low_hot | `signoff sim signoff/crossings/crossings.toml f100 --corner ff_low_hot --out /work/runs/int/crossings/f100_ff_low_hot -j 1` | 11412 | 210 |
-| f100 | ss_hot_low_rc | `signoff sim signoff/crossings/crossings.toml f100 --corner ss_hot_low_rc --out /work/runs/int/crossings/f100_ss_hot_low_rc -j 1` | 10866 | 186 |
-| f100 | ff_hot_high_rc | `signoff sim signoff/crossings/crossings.toml f100 --corner ff_hot_high_rc --out /work/runs/int/crossings/f100_ff_hot_high_rc -j 1` | 11952 | 209 |
-| f320 | ff_low_hot | `signoff sim signoff/crossings/crossings.toml f320 --corner ff_low_hot --out /work/runs/int/crossings/f320_ff_low_hot -j 1` | 16614 | 313 |
-| f320 | ss_hot_low_rc | `signoff sim signoff/crossings/crossings.toml f320 --corner ss_hot_low_rc --out /work/runs/int/crossings/f320_ss_hot_low_rc -j 1` | 15800 | 283 |
-| f320 | ff_hot_high_rc | `signoff sim signoff/crossings/crossings.toml f320 --corner ff_hot_high_rc --out /work/runs/int/crossings/f320_ff_hot_high_rc -j 1` | 18007 | 316 |
-| wake | ff_low_hot | `signoff sim signoff/crossings/crossings.toml wake --corner ff_low_hot --out /work/runs/int/crossings/wake_ff_low_hot -j 1` | 13476 | 227 |
-| wake | ss_hot_low_rc | `signoff sim signoff/crossings/crossings.toml wake --corner ss_hot_low_rc --out /work/runs/int/crossings/wake_ss_hot_low_rc -j 1` | 13150 | 226 |
-| wake | ff_hot_high_rc | `signoff sim signoff/crossings/crossings.toml wake --corner ff_hot_high_rc --out /work/runs/int/crossings/wake_ff_hot_high_rc -j 1` | 14355 | 259 |
-| pd | ff_low_hot | `signoff sim signoff/crossings/crossings.toml pd --corner ff_low_hot --out /work/runs/int/crossings/pd_ff_low_hot -j 1` | 27487 | 359 |
-| pd | ss_hot_low_rc | `signoff sim signoff/crossings/crossings.toml pd --corner ss_hot_low_rc --out /work/runs/int/crossings/pd_ss_hot_low_rc -j 1` | 27481 | 378 |
-| pd | ff_hot_high_rc | `signoff sim signoff/crossings/crossings.toml pd --corner ff_hot_high_rc --out /work/runs/int/crossings/pd_ff_hot_high_rc -j 1` | 28007 | 379 |
-| leak | ff_low_hot | `signoff sim signoff/crossings/crossings.toml leak --corner ff_low_hot --out /work/runs/int/crossings/leak_ff_low_hot -j 1` | 51 | 5 |
-| leak | ss_hot_low_rc | `signoff sim signoff/crossings/crossings.toml leak --corner ss_hot_low_rc --out /work/runs/int/crossings/leak_ss_hot_low_rc -j 1` | 51 | 5 |
-| leak | ff_hot_high_rc | `signoff sim signoff/crossings/crossings.toml leak --corner ff_hot_high_rc --out /work/runs/int/crossings/leak_ff_hot_high_rc -j 1` | 51 | 6 |
+| clkgen | ff_low_hot | `signoff sim signoff/crossings/crossings.toml clkgen --corner ff_low_hot --out build/crossings/clkgen_ff_low_hot -j 1` | 62307 | 127 |
+| clkgen | ss_hot_low_rc | `signoff sim signoff/crossings/crossings.toml clkgen --corner ss_hot_low_rc --out build/crossings/clkgen_ss_hot_low_rc -j 1` | 61010 | 122 |
+| clkgen | ff_hot_high_rc | `signoff sim signoff/crossings/crossings.toml clkgen --corner ff_hot_high_rc --out build/crossings/clkgen_ff_hot_high_rc -j 1` | 66060 | 138 |
+| f100 | ff_low_hot | `signoff sim signoff/crossings/crossings.toml f100 --corner ff_low_hot --out build/crossings/f100_ff_low_hot -j 1` | 11298 | 81 |
+| f100 | ss_hot_low_rc | `signoff sim signoff/crossings/crossings.toml f100 --corner ss_hot_low_rc --out build/crossings/f100_ss_hot_low_rc -j 1` | 10853 | 71 |
+| f100 | ff_hot_high_rc | `signoff sim signoff/crossings/crossings.toml f100 --corner ff_hot_high_rc --out build/crossings/f100_ff_hot_high_rc -j 1` | 12006 | 96 |
+| f320 | ff_low_hot | `signoff sim signoff/crossings/crossings.toml f320 --corner ff_low_hot --out build/crossings/f320_ff_low_hot -j 1` | 16522 | 129 |
+| f320 | ss_hot_low_rc | `signoff sim signoff/crossings/crossings.toml f320 --corner ss_hot_low_rc --out build/crossings/f320_ss_hot_low_rc -j 1` | 15416 | 116 |
+| f320 | ff_hot_high_rc | `signoff sim signoff/crossings/crossings.toml f320 --corner ff_hot_high_rc --out build/crossings/f320_ff_hot_high_rc -j 1` | 17754 | 131 |
+| wake | ff_low_hot | `signoff sim signoff/crossings/crossings.toml wake --corner ff_low_hot --out build/crossings/wake_ff_low_hot -j 1` | 13424 | 103 |
+| wake | ss_hot_low_rc | `signoff sim signoff/crossings/crossings.toml wake --corner ss_hot_low_rc --out build/crossings/wake_ss_hot_low_rc -j 1` | 13105 | 91 |
+| wake | ff_hot_high_rc | `signoff sim signoff/crossings/crossings.toml wake --corner ff_hot_high_rc --out build/crossings/wake_ff_hot_high_rc -j 1` | 14142 | 96 |
+| pd | ff_low_hot | `signoff sim signoff/crossings/crossings.toml pd --corner ff_low_hot --out build/crossings/pd_ff_low_hot -j 1` | 11842 | 77 |
+| pd | ss_hot_low_rc | `signoff sim signoff/crossings/crossings.toml pd --corner ss_hot_low_rc --out build/crossings/pd_ss_hot_low_rc -j 1` | 11601 | 73 |
+| pd | ff_hot_high_rc | `signoff sim signoff/crossings/crossings.toml pd --corner ff_hot_high_rc --out build/crossings/pd_ff_hot_high_rc -j 1` | 12059 | 79 |
+| leak | ff_low_hot | `signoff sim signoff/crossings/crossings.toml leak --corner ff_low_hot --out build/crossings/leak_ff_low_hot -j 1` | 51 | 4 |
+| leak | ss_hot_low_rc | `signoff sim signoff/crossings/crossings.toml leak --corner ss_hot_low_rc --out build/crossings/leak_ss_hot_low_rc -j 1` | 51 | 4 |
+| leak | ff_hot_high_rc | `signoff sim signoff/crossings/crossings.toml leak --corner ff_hot_high_rc --out build/crossings/leak_ff_hot_high_rc -j 1` | 51 | 4 |

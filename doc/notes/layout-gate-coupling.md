@@ -168,18 +168,21 @@ above.
 
 ## Runs
 
-The trials were drawn by `/work/runs/layout3/variant.py` through
-`layout/swbank.py` or its working copy `/work/runs/layout3/dev/swbank.py`,
-each into `/work/runs/layout3/NAME` with a configuration
-there that names the scratch schematic `/work/runs/layout3/sch48.spice`
-(w = 240, nf = 48), and the sums were taken by `/work/runs/layout3/caps.py`.
+The trials were drawn by `SCRATCH/layout3/variant.py` through
+`layout/swbank.py` or its working copy `SCRATCH/layout3/dev/swbank.py`,
+each into `SCRATCH/layout3/NAME` with a configuration
+there that names the scratch schematic `SCRATCH/layout3/sch48.spice`
+(w = 240, nf = 48), and the sums were taken by `SCRATCH/layout3/caps.py`.
 Each extraction took about 2 s, each `signoff run` 9 to 15 s, and each f320
 run 1 min 51 s to 1 min 54 s of wall time.
 
 | Figure | Command |
 |---|---|
 | drawn bank, 40 fingers | `signoff run signoff/swbank.toml` |
-| 48 fingers and the trials | `signoff extract /work/runs/layout3/NAME/config.toml swbank`, run in that folder (before is base48, drawn is fin48) |
-| 40 fingers before, and the 40-finger trials | the same, in `/work/runs/layout3/base40`, `/work/runs/layout3/e40_own` and `/work/runs/layout3/d40_a3` |
-| DRC and LVS at 44 and 48 fingers | `signoff run /work/runs/layout3/mN/config.toml --only drc,lvs` |
-| supply power | `signoff sim signoff/meinpathfilter.toml f320 --corner tt` in `/work/runs/layout3/macro_base` and `/work/runs/layout3/macro_new` |
+| 48 fingers and the trials | `signoff extract SCRATCH/layout3/NAME/config.toml swbank`, run in that folder (before is base48, drawn is fin48) |
+| 40 fingers before, and the 40-finger trials | the same, in `SCRATCH/layout3/base40`, `SCRATCH/layout3/e40_own` and `SCRATCH/layout3/d40_a3` |
+| DRC and LVS at 44 and 48 fingers | `signoff run SCRATCH/layout3/mN/config.toml --only drc,lvs` |
+| supply power | `signoff sim signoff/meinpathfilter.toml f320 --corner tt` in `SCRATCH/layout3/macro_base` and `SCRATCH/layout3/macro_new` |
+
+`SCRATCH` in the commands above is a scratch folder outside the project; the runs and
+the scratch scripts in it are not kept.

@@ -75,5 +75,8 @@ wiring per gate. The retimer's output pfet re-centres the gap, which gives
 | Figure | Command |
 |---|---|
 | path resistance | `signoff run signoff/swbank.toml` at c171eea and 1bf8404, `swbank_ron` figures |
-| gate rows | `signoff sim signoff/meinpathfilter.toml clkgen --corner C --out /work/runs/gateroute/NAME`, extracted bank and driver, at 8ced905 (base), c171eea (a) and 1bf8404 (r2) |
+| gate rows | `signoff sim signoff/meinpathfilter.toml clkgen --corner C --out SCRATCH/gateroute/NAME`, extracted bank and driver, at 8ced905 (base), c171eea (a) and 1bf8404 (r2) |
 | rej_100_hi | `signoff sim signoff/meinpathfilter.toml f100 --corner ss_hot`, same commits |
+
+`SCRATCH` in the commands above is a scratch folder outside the project; the runs and
+the scratch scripts in it are not kept.

@@ -174,9 +174,9 @@ above.
 
 All runs are on the extracted bank, except the schematic switch alone and
 the wire split, which simulates the generated wires alone. The trials were
-drawn by `/work/runs/layout3/variant.py` (drain columns:
-`/work/runs/layout2/variant.py`) through `layout/swbank.py` or its working
-copy `/work/runs/layout3/dev/swbank.py`, each into its own folder with its own wires, and
+drawn by `SCRATCH/layout3/variant.py` (drain columns:
+`SCRATCH/layout2/variant.py`) through `layout/swbank.py` or its working
+copy `SCRATCH/layout3/dev/swbank.py`, each into its own folder with its own wires, and
 judged by a copy of `signoff/swbank.toml` in that folder that points at them
 and at a schematic of the same width. The sign-off run also plants the source
 strip without licons (`tests/faults/source_contact.patch`), which LVS
@@ -186,14 +186,17 @@ catches. Each `signoff run` took 9 to 15 s of wall time and each
 | Figure | Command |
 |---|---|
 | drawn bank, every corner, fault | `signoff run signoff/swbank.toml` |
-| schematic switch alone | `signoff sim signoff/swbank.toml swbank_ron --corner C --schematic --out /work/runs/layout2/sch_C` |
+| schematic switch alone | `signoff sim signoff/swbank.toml swbank_ron --corner C --schematic --out SCRATCH/layout2/sch_C` |
 | extracted capacitance | `signoff extract CONFIG swbank`, in the trial's folder |
-| wire split | `signoff sim /work/runs/layout3/parts/parts_V.toml wparts --corner ss_hot --schematic --out /work/runs/layout3/parts/V_ss_hot` (V is old or new) |
-| strap and bus widths, 40 fingers | `signoff run /work/runs/layout3/V/config.toml`, V is base40, v40_bb25, v40_a45 and v40_a6 |
-| baseband bus sweep | `signoff sim /work/runs/layout3/bbW/config.toml swbank_ron --corner ss_hot` |
-| strap over the ring | `signoff run /work/runs/layout3/f40_low/config.toml` |
-| 48 fingers, every corner | `signoff sim /work/runs/layout3/fin48/config.toml swbank_ron --corner C` |
-| 48 fingers before, ss_hot | `signoff sim /work/runs/layout3/base48/config.toml swbank_ron --corner ss_hot` |
-| 44, 48 and 52 fingers | `signoff run /work/runs/layout3/mN/config.toml`, with `--only drc,lvs` for 44 and 48 |
-| drain columns | `signoff run /work/runs/layout2/d3.toml`, `signoff extract /work/runs/layout2/d3.toml swbank` |
-| node A load | `signoff sim /work/runs/layout2/cap/cap_V.toml acap --corner C --out /work/runs/layout2/cap/V_C` (V is base, d2 or d3) |
+| wire split | `signoff sim SCRATCH/layout3/parts/parts_V.toml wparts --corner ss_hot --schematic --out SCRATCH/layout3/parts/V_ss_hot` (V is old or new) |
+| strap and bus widths, 40 fingers | `signoff run SCRATCH/layout3/V/config.toml`, V is base40, v40_bb25, v40_a45 and v40_a6 |
+| baseband bus sweep | `signoff sim SCRATCH/layout3/bbW/config.toml swbank_ron --corner ss_hot` |
+| strap over the ring | `signoff run SCRATCH/layout3/f40_low/config.toml` |
+| 48 fingers, every corner | `signoff sim SCRATCH/layout3/fin48/config.toml swbank_ron --corner C` |
+| 48 fingers before, ss_hot | `signoff sim SCRATCH/layout3/base48/config.toml swbank_ron --corner ss_hot` |
+| 44, 48 and 52 fingers | `signoff run SCRATCH/layout3/mN/config.toml`, with `--only drc,lvs` for 44 and 48 |
+| drain columns | `signoff run SCRATCH/layout2/d3.toml`, `signoff extract SCRATCH/layout2/d3.toml swbank` |
+| node A load | `signoff sim SCRATCH/layout2/cap/cap_V.toml acap --corner C --out SCRATCH/layout2/cap/V_C` (V is base, d2 or d3) |
+
+`SCRATCH` in the commands above is a scratch folder outside the project; the runs and
+the scratch scripts in it are not kept.

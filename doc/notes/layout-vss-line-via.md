@@ -7,7 +7,7 @@ ring's west side.
 ## Failure
 
 The first drawing with 0.3 µm lines failed DRC in both decks of
-`signoff run /work/runs/layout3/c40/config.toml` (40 fingers):
+`signoff run SCRATCH/layout3/c40/config.toml` (40 fingers):
 
 | Deck | Rule | Where |
 |---|---|---|
@@ -17,7 +17,7 @@ The first drawing with 0.3 µm lines failed DRC in both decks of
 | Magic | via2.4a, met2 overlap of via2 in one direction | the top of the met2 column under the upper via2 |
 
 A met3 pad of 0.37 µm around each via2 cleared m3.4 and met3.4 but left
-via2.5 and via2.4a (`signoff run /work/runs/layout3/f40_low/config.toml`).
+via2.5 and via2.4a (`signoff run SCRATCH/layout3/f40_low/config.toml`).
 
 ## Cause
 
@@ -32,3 +32,6 @@ Each VSS line is widened to 0.4 µm over the ring's width around its via2, and
 the met2 column runs 0.2 µm past the centre of the highest via. The lines stay
 0.3 µm wide along the row. The bank then passes DRC in both decks at 40, 44,
 48 and 52 fingers.
+
+`SCRATCH` in the commands above is a scratch folder outside the project; the runs and
+the scratch scripts in it are not kept.

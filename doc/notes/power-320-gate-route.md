@@ -121,14 +121,17 @@ carries 61.9 fF to VSS from the bank instead of 92.2 fF.
 ## Runs
 
 Every run is on the extracted bank and driver with every other block on its
-schematic, under `/work/runs/gateroute`, named base (8ced905), a (c171eea)
+schematic, under `SCRATCH/gateroute`, named base (8ced905), a (c171eea)
 and r2 (1bf8404), each with its commit checked out and `make build` run.
 
 | Figure | Command | Cost |
 |---|---|---|
-| f320 | `signoff sim signoff/meinpathfilter.toml f320 --corner tt --out /work/runs/gateroute/NAME_f320_tt` | 17 339 to 17 914 points, 1 min 40 s |
-| f100 | `signoff sim signoff/meinpathfilter.toml f100 --corner ss_hot --out /work/runs/gateroute/NAME_f100_ss_hot` | 10 878 to 10 906 points |
-| clkgen | `signoff sim signoff/meinpathfilter.toml clkgen --corner C --out /work/runs/gateroute/NAME_clkgen_C` | about 1 min 30 s |
+| f320 | `signoff sim signoff/meinpathfilter.toml f320 --corner tt --out SCRATCH/gateroute/NAME_f320_tt` | 17 339 to 17 914 points, 1 min 40 s |
+| f100 | `signoff sim signoff/meinpathfilter.toml f100 --corner ss_hot --out SCRATCH/gateroute/NAME_f100_ss_hot` | 10 878 to 10 906 points |
+| clkgen | `signoff sim signoff/meinpathfilter.toml clkgen --corner C --out SCRATCH/gateroute/NAME_clkgen_C` | about 1 min 30 s |
 | swbank, drv | `signoff run signoff/swbank.toml`, `signoff run signoff/drv.toml` | |
-| scratch decks | `/work/runs/gateroute/attr/go.sh NAME OPTIONS`, one clkgen start to 36 ns in ngspice | about 10 000 points, 17 s |
-| extraction trials | `/work/runs/gateroute/ext/run_wt.py NAME CONSTANTS` and `run_drv.py`, `signoff extract` in a scratch project | 2 s each |
+| scratch decks | `SCRATCH/gateroute/attr/go.sh NAME OPTIONS`, one clkgen start to 36 ns in ngspice | about 10 000 points, 17 s |
+| extraction trials | `SCRATCH/gateroute/ext/run_wt.py NAME CONSTANTS` and `run_drv.py`, `signoff extract` in a scratch project | 2 s each |
+
+`SCRATCH` in the commands above is a scratch folder outside the project; the runs and
+the scratch scripts in it are not kept.

@@ -34,12 +34,15 @@ the schematic keeps for the extracted core.
 
 ## Runs
 
-Both runs are in `/work/runs/sweep/route`. The configuration `routed.toml`
+Both runs are in `SCRATCH/sweep/route`. The configuration `routed.toml`
 includes `signoff/meinpathfilter.toml` and takes clkgen and drv from commit
 9340657. `shorted.toml` adds the top level `top_shorted.spice` as a cell in
 place of the committed one.
 
 | Case | Command | Time points | CPU |
 |---|---|---|---|
-| with routes | `signoff sim /work/runs/sweep/route/routed.toml f100 --corner ss_hot --out /work/runs/sweep/route/routed -j 1` | 11 057 | 47 s |
-| routes shorted | `signoff sim /work/runs/sweep/route/shorted.toml f100 --corner ss_hot --out /work/runs/sweep/route/shorted -j 1` | 11 054 | 45 s |
+| with routes | `signoff sim SCRATCH/sweep/route/routed.toml f100 --corner ss_hot --out SCRATCH/sweep/route/routed -j 1` | 11 057 | 47 s |
+| routes shorted | `signoff sim SCRATCH/sweep/route/shorted.toml f100 --corner ss_hot --out SCRATCH/sweep/route/shorted -j 1` | 11 054 | 45 s |
+
+`SCRATCH` in the commands above is a scratch folder outside the project; the runs and
+the scratch scripts in it are not kept.

@@ -33,11 +33,14 @@ The row closes once those values are in the cells.
 ## Runs
 
 ```
-signoff sim /work/runs/sweep/crossings/pinned/pinned.toml f100 --corner ff_low_hot --out /work/runs/sweep/crossings/f100_ff_low_hot -j 1
-signoff sim /work/runs/sweep/crossings/pinned/pinned.toml f100 --corner ss_hot_low_rc --out /work/runs/sweep/crossings/f100_ss_hot_low_rc -j 1
-signoff sim /work/runs/sweep/grid/variants/d33_w240/variant.toml f100 --corner ff_low_hot --at lcoil=25.25n --at cbb_units=132 --out /work/runs/sweep/grid/runs/crossings/d33_l25.25n_w240_c132_f100_ff_low_hot -j 1
-signoff sim /work/runs/sweep/grid/variants/d33_w240/variant.toml f100 --corner ss_hot_low_rc --at lcoil=25.25n --at cbb_units=132 --out /work/runs/sweep/grid/runs/trim/d33_l25.25n_w240_c132_f100_ss_hot_low_rc -j 1
+signoff sim SCRATCH/sweep/crossings/pinned/pinned.toml f100 --corner ff_low_hot --out SCRATCH/sweep/crossings/f100_ff_low_hot -j 1
+signoff sim SCRATCH/sweep/crossings/pinned/pinned.toml f100 --corner ss_hot_low_rc --out SCRATCH/sweep/crossings/f100_ss_hot_low_rc -j 1
+signoff sim SCRATCH/sweep/grid/variants/d33_w240/variant.toml f100 --corner ff_low_hot --at lcoil=25.25n --at cbb_units=132 --out SCRATCH/sweep/grid/runs/crossings/d33_l25.25n_w240_c132_f100_ff_low_hot -j 1
+signoff sim SCRATCH/sweep/grid/variants/d33_w240/variant.toml f100 --corner ss_hot_low_rc --at lcoil=25.25n --at cbb_units=132 --out SCRATCH/sweep/grid/runs/trim/d33_l25.25n_w240_c132_f100_ss_hot_low_rc -j 1
 ```
 
 `pinned.toml` includes `signoff/crossings/crossings.toml` and takes clkgen and
 drv from the commit.
+
+`SCRATCH` in the commands above is a scratch folder outside the project; the runs and
+the scratch scripts in it are not kept.

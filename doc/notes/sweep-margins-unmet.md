@@ -54,14 +54,17 @@ best of the sweep.
 
 ## Runs
 
-The runs are in `/work/runs/sweep/grid`, made by `make sweep
-SWEEP_OUT=/work/runs/sweep/grid` (schematic). The first cut's crossing figures
+The runs are in `SCRATCH/sweep/grid`, made by `make sweep
+SWEEP_OUT=SCRATCH/sweep/grid` (schematic). The first cut's crossing figures
 come from `make crossings` (see "Crossings"), and its figure at ff_hot from the
 sign-off run under "Results" in the project overview. Each figure of the
 chosen point is a row of `doc/sweep.csv`, and each run's command is in its
 `result.json`, for example:
 
 ```
-signoff sim /work/runs/sweep/grid/variants/d33_w240/variant.toml f320 --corner ff_hot --at lcoil=25.25n --at cbb_units=132 --out /work/runs/sweep/grid/runs/trim/d33_l25.25n_w240_c132_f320_ff_hot -j 1
-signoff sim /work/runs/sweep/grid/variants/d33_w240/variant.toml f100 --corner ss_hot_low_rc --at lcoil=25.25n --at cbb_units=132 --out /work/runs/sweep/grid/runs/trim/d33_l25.25n_w240_c132_f100_ss_hot_low_rc -j 1
+signoff sim SCRATCH/sweep/grid/variants/d33_w240/variant.toml f320 --corner ff_hot --at lcoil=25.25n --at cbb_units=132 --out SCRATCH/sweep/grid/runs/trim/d33_l25.25n_w240_c132_f320_ff_hot -j 1
+signoff sim SCRATCH/sweep/grid/variants/d33_w240/variant.toml f100 --corner ss_hot_low_rc --at lcoil=25.25n --at cbb_units=132 --out SCRATCH/sweep/grid/runs/trim/d33_l25.25n_w240_c132_f100_ss_hot_low_rc -j 1
 ```
+
+`SCRATCH` in the commands above is a scratch folder outside the project; the runs and
+the scratch scripts in it are not kept.

@@ -119,11 +119,14 @@ input files and are taken again only while those files are unchanged, so
 `make sweep` after a change to clkgen or drv in the commit runs the sweep
 again from the start.
 
-The runs of this note are in `/work/runs/sweep/grid` and were made by
-`make sweep SWEEP_OUT=/work/runs/sweep/grid SWEEP_JOBS=2`, then
+The runs of this note are in `SCRATCH/sweep/grid` and were made by
+`make sweep SWEEP_OUT=SCRATCH/sweep/grid SWEEP_JOBS=2`, then
 `SWEEP_JOBS=3` for the later stages. Each run's command is in its
 `result.json`. The chosen point's f100 at ss_hot, for example, is
 
 ```
-signoff sim /work/runs/sweep/grid/variants/d33_w240/variant.toml f100 --corner ss_hot --at lcoil=25.25n --at cbb_units=132 --out /work/runs/sweep/grid/runs/trim/d33_l25.25n_w240_c132_f100_ss_hot -j 1
+signoff sim SCRATCH/sweep/grid/variants/d33_w240/variant.toml f100 --corner ss_hot --at lcoil=25.25n --at cbb_units=132 --out SCRATCH/sweep/grid/runs/trim/d33_l25.25n_w240_c132_f100_ss_hot -j 1
 ```
+
+`SCRATCH` in the commands above is a scratch folder outside the project; the runs and
+the scratch scripts in it are not kept.
