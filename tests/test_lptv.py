@@ -16,12 +16,18 @@ SINC2 = (math.sin(math.pi / 4) / (math.pi / 4)) ** 2
 KT0 = lptv.BOLTZMANN * lptv.REFERENCE_KELVIN
 
 
-def shunt_bank(ohm, farad, fc, duty=None, output_farad=1e-15):
-    """A 50 ohm source into one node with a four-path switched-capacitor bank, output at that node."""
+def source_node(farad):
+    """A 50 ohm source into node X, probed there, with farad to ground."""
     network = lptv.Network()
     network.drive("X", 50)
     network.probe("X")
-    network.capacitor("X", "0", output_farad)
+    network.capacitor("X", "0", farad)
+    return network
+
+
+def shunt_bank(ohm, farad, fc, duty=None, output_farad=1e-15):
+    """A 50 ohm source into one node with a four-path switched-capacitor bank, output at that node."""
+    network = source_node(output_farad)
     for path in range(4):
         network.switch(f"switch {path}", "X", f"C{path}", lptv.REFERENCE_KELVIN)
         network.capacitor(f"C{path}", "0", farad)
@@ -42,10 +48,7 @@ def shunt_bank(ohm, farad, fc, duty=None, output_farad=1e-15):
 
 def test_path_always_on_is_the_rc_network():
     print("one path always on, 5 ohm into 100 pF, 1 pF at the node")
-    network = lptv.Network()
-    network.drive("X", 50)
-    network.probe("X")
-    network.capacitor("X", "0", 1e-12)
+    network = source_node(1e-12)
     network.switch("switch", "X", "C", 300.0)
     network.capacitor("C", "0", 100e-12)
     periodic = lptv.Periodic(network, [1e-9, 2e-9, 0.5e-9], [[0.2], [0.2], [0.2]])
@@ -58,10 +61,7 @@ def test_path_always_on_is_the_rc_network():
 
 def test_path_always_on_noise_is_nyquist():
     print("one path always on at 290 K: output noise equals 4kT Re(Z) at the node")
-    network = lptv.Network()
-    network.drive("X", 50)
-    network.probe("X")
-    network.capacitor("X", "0", 1e-12)
+    network = source_node(1e-12)
     network.switch("switch", "X", "C", lptv.REFERENCE_KELVIN)
     network.capacitor("C", "0", 100e-12)
     periodic = lptv.Periodic(network, [1e-9, 2e-9], [[0.2], [0.2]])
@@ -75,10 +75,7 @@ def test_path_always_on_noise_is_nyquist():
 
 def test_node_without_capacitance_is_eliminated():
     print("a resistive midpoint with no capacitance: the reduced network equals its AC solution")
-    network = lptv.Network()
-    network.drive("X", 50)
-    network.probe("X")
-    network.capacitor("X", "0", 2e-12)
+    network = source_node(2e-12)
     network.resistor("upper", "X", "M", 20, 300.0)
     network.resistor("lower", "M", "0", 80, 300.0)
     network.switch("switch", "M", "C", 300.0)
@@ -171,10 +168,7 @@ def test_settling_follows_the_baseband_pole():
 # refusals
 
 def test_negative_length_is_refused():
-    network = lptv.Network()
-    network.drive("X", 50)
-    network.probe("X")
-    network.capacitor("X", "0", 1e-12)
+    network = source_node(1e-12)
     network.switch("switch", "X", "0", 300.0)
     with pytest.raises(ValueError, match="positive"):
         lptv.Periodic(network, [1e-9, -1e-9], [[1.0], [1.0]])

@@ -176,13 +176,18 @@ def test_noise_figure_of_an_ideal_bank():
     assert shares["source_folded"] == pytest.approx(1 - 10 ** (-0.0912), abs=0.005)
 
 
-def test_filter_model_lands_in_its_band():
-    print("lumped filter with a 240 pF bank and linear gates: a band of a few MHz near fc")
-    parameters = lumped_parameters()
+def linear_edges():
+    """Eight gates at 1.28 GHz with 200 ps linear edges to 1.8 V, each falling 20 ps early."""
     ramp = np.linspace(-100e-12, 100e-12, 201)
     rise = (ramp, np.clip((ramp + 100e-12) / 200e-12 * 1.8, 0, 1.8))
     fall = (ramp, np.clip((100e-12 - ramp) / 200e-12 * 1.8, 0, 1.8))
-    parameters.edges = [lptv.Edges(1.28e9, np.zeros(8), np.full(8, -20e-12), [rise] * 8, [fall] * 8)]
+    return [lptv.Edges(1.28e9, np.zeros(8), np.full(8, -20e-12), [rise] * 8, [fall] * 8)]
+
+
+def test_filter_model_lands_in_its_band():
+    print("lumped filter with a 240 pF bank and linear gates: a band of a few MHz near fc")
+    parameters = lumped_parameters()
+    parameters.edges = linear_edges()
     filter_model = lptv.model(parameters, 320e6)
     band = figures.band(filter_model, 320e6)
     assert 2 < band["bw_mhz"] < 15
@@ -193,10 +198,7 @@ def test_filter_model_lands_in_its_band():
 def test_parameters_survive_a_save(tmp_path):
     print("parameters saved as JSON load back to the same S21")
     parameters = lumped_parameters()
-    ramp = np.linspace(-100e-12, 100e-12, 201)
-    rise = (ramp, np.clip((ramp + 100e-12) / 200e-12 * 1.8, 0, 1.8))
-    fall = (ramp, np.clip((100e-12 - ramp) / 200e-12 * 1.8, 0, 1.8))
-    parameters.edges = [lptv.Edges(1.28e9, np.zeros(8), np.full(8, -20e-12), [rise] * 8, [fall] * 8)]
+    parameters.edges = linear_edges()
     path = tmp_path / "parameters.json"
     lptv.save_parameters(parameters, path)
     loaded = lptv.load_parameters(path)
