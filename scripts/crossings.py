@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Shortest bench of each block at the crossings of the specification's ranges."""
 
-import argparse
 import os
 import sys
 import textwrap
@@ -10,7 +9,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from sweep import CONFIG, CROSSINGS, ROOT, changed_cells, head_commit, netlist_words, pinned_config, simulate
+from sweep import CONFIG, CROSSINGS, ROOT, head_commit, netlist_words, pinned_config, simulate, run_parser, source_words
 
 BENCHES = ["clkgen", "f100", "f320", "wake", "pd", "leak"]
 LIMITS = "signoff/meinpathfilter.limits.toml"
@@ -43,14 +42,10 @@ def judge(row, value, unit):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", default="build/crossings")
-    parser.add_argument("--table", default="doc/crossings.md")
+    parser = run_parser(__doc__, "build/crossings", "doc/crossings.md")
     parser.add_argument("--benches", default=",".join(BENCHES))
     parser.add_argument("--pin", default="", help="cells taken from HEAD instead of the work tree, with commas")
     parser.add_argument("--note", action="append", default=[], help="BENCH=TEXT, written beside that bench's rows")
-    parser.add_argument("--reuse", action="store_true", help="take finished runs from OUT instead of running them again")
-    parser.add_argument("-j", dest="cores", type=int, default=3)
     args = parser.parse_args()
     os.chdir(ROOT)
     out = Path(args.out)
@@ -62,15 +57,7 @@ def main():
     pins = [cell for cell in args.pin.split(",") if cell]
     config = pinned_config(out / "pinned", CROSSINGS, pins) if pins else Path(CROSSINGS)
 
-    def describe(commits):
-        text = f"commit {' and '.join(commits)}"
-        if pins:
-            text += f", with {' and '.join(pins)} taken from that commit"
-        elif changed_cells():
-            text += f" with uncommitted {', '.join(changed_cells())}"
-        return text
-
-    source = describe([head_commit()])
+    source = source_words([head_commit()], pins)
     print(f"crossing runs on {source}: {', '.join(crossings)}", flush=True)
 
     # Run every bench at every crossing
@@ -85,7 +72,7 @@ def main():
 
     with ThreadPoolExecutor(max_workers=args.cores) as pool:
         results = list(pool.map(start, runs))
-    source = describe(sorted({result.get("commit", head_commit()) for result in results}))
+    source = source_words(sorted({result.get("commit", head_commit()) for result in results}), pins)
 
     # Judge each figure against its row
     rows = spec_rows()

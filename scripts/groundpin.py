@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 """Filter rows with a resistance and inductance in the macro's ground pin."""
 
-import argparse
 import os
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from sweep import CONFIG, ROOT, changed_cells, head_commit, netlist_words, simulate, write_runs
+from sweep import CONFIG, ROOT, head_commit, netlist_words, simulate, write_runs, run_parser, source_words
 
 BENCHES = {"f100": 100, "f320": 320}
 CASES = {"ideal": [], "0.1ohm_0.25nH": ["r_ground=0.1", "l_ground=0.25n"], "0.1ohm_1nH": ["r_ground=0.1", "l_ground=1n"]}
@@ -15,18 +14,12 @@ FIGURES = ["il_db", "rej_lo_db", "rej_hi_db"]
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", default="build/groundpin")
-    parser.add_argument("--table", default="doc/groundpin.csv")
+    parser = run_parser(__doc__, "build/groundpin", "doc/groundpin.csv")
     parser.add_argument("--corner", default="ss_hot")
-    parser.add_argument("--reuse", action="store_true", help="take finished runs from OUT instead of running them again")
-    parser.add_argument("-j", dest="cores", type=int, default=3)
     args = parser.parse_args()
     os.chdir(ROOT)
     out = Path(args.out)
-    source = f"commit {head_commit()}"
-    if changed_cells():
-        source += f" with uncommitted {', '.join(changed_cells())}"
+    source = source_words([head_commit()])
     print(f"ground-pin runs on {source}", flush=True)
 
     # Run both centres for each ground path

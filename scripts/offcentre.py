@@ -1,26 +1,21 @@
 #!/usr/bin/env python3
 """Gains of the committed design at fc -/+ 2, 4 and 6 MHz."""
 
-import argparse
 import os
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from sweep import OFFCENTRE, ROOT, changed_cells, head_commit, netlist_words, pinned_config, simulate, write_runs
+from sweep import OFFCENTRE, ROOT, head_commit, netlist_words, pinned_config, simulate, write_runs, run_parser, source_words
 
 BENCHES = {"offcentre100": 100, "offcentre320": 320}
 COLUMNS = ["rel_lo6_db", "rel_lo4_db", "rel_lo2_db", "rel_hi2_db", "rel_hi4_db", "rel_hi6_db", "bw3_mhz"]
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", default="build/offcentre")
-    parser.add_argument("--table", default="doc/offcentre.csv")
+    parser = run_parser(__doc__, "build/offcentre", "doc/offcentre.csv")
     parser.add_argument("--corners", default="tt,ss_hot,ss_cold")
     parser.add_argument("--pin", default="", help="cells taken from HEAD instead of the work tree, with commas")
-    parser.add_argument("--reuse", action="store_true", help="take finished runs from OUT instead of running them again")
-    parser.add_argument("-j", dest="cores", type=int, default=3)
     args = parser.parse_args()
     os.chdir(ROOT)
     out = Path(args.out)
@@ -29,15 +24,7 @@ def main():
     pins = [cell for cell in args.pin.split(",") if cell]
     config = pinned_config(out / "pinned", OFFCENTRE, pins) if pins else Path(OFFCENTRE)
 
-    def describe(commits):
-        text = f"commit {' and '.join(commits)}"
-        if pins:
-            text += f", with {' and '.join(pins)} taken from that commit"
-        elif changed_cells():
-            text += f" with uncommitted {', '.join(changed_cells())}"
-        return text
-
-    source = describe([head_commit()])
+    source = source_words([head_commit()], pins)
     print(f"off-centre runs on {source}", flush=True)
 
     # Run both centres at each corner
@@ -53,7 +40,7 @@ def main():
 
     with ThreadPoolExecutor(max_workers=args.cores) as pool:
         results = list(pool.map(start, runs))
-    source = describe(sorted({result.get("commit", head_commit()) for result in results}))
+    source = source_words(sorted({result.get("commit", head_commit()) for result in results}), pins)
 
     # Write the table, a failed run as a row with its reason
     rows = []

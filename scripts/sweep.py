@@ -328,6 +328,25 @@ def changed_cells():
     return sorted(Path(line[3:]).stem for line in done.stdout.splitlines())
 
 
+def source_words(commits, pins=()):
+    # the commits that made a table's runs, with the cells pinned or left uncommitted
+    text = f"commit {' and '.join(commits)}"
+    if pins:
+        text += f", with {' and '.join(pins)} taken from that commit"
+    elif changed_cells():
+        text += f" with uncommitted {', '.join(changed_cells())}"
+    return text
+
+
+def run_parser(description, out, table):
+    # the options of a script that runs benches into OUT and writes one table
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--out", default=out)
+    parser.add_argument("--table", default=table)
+    parser.add_argument("--reuse", action="store_true", help="take finished runs from OUT instead of running them again")
+    parser.add_argument("-j", dest="cores", type=int, default=3)
+    return parser
+
 class Sweep:
     def __init__(self, args):
         self.out = Path(args.out).resolve()
