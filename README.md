@@ -58,7 +58,9 @@ signed off by `signoff/swbank.toml` and `signoff/drv.toml`.
 
 The figures come from `signoff run signoff/meinpathfilter.toml` in the
 `.ci/run` of commit 6fe9ce3 (a fresh clone with an empty HOME, SIGNOFF OPEN,
-11 min 34 s of wall time and 75 CPU-minutes on 8 cores). They run the drawn
+11 min 34 s of wall time and 75 CPU-minutes on 8 cores); the `.ci/run` of
+commit 1850ccf, with no circuit, deck or configuration changed, gave every
+figure again (13 min 41 s, 86 CPU-minutes). They run the drawn
 switch banks and drivers from their extracted netlists, with the bank's
 generated wire resistance and gate path, and every other block on its
 schematic. The rows bw_100, bw_320, nf_320 and model_agreement come from the
@@ -102,7 +104,9 @@ missed. The last two rows are the drawn cells' own rows, from
 | drv `gate_fall` | one driver on one drawn switch (drv_fall) | ≤ 80 ps | 60.3 ps | 77.0 ps, ss_hot | 3.0 ps | met |
 
 At tt the clock generator draws 1.03 mW and the eight drivers 4.82 mW with
-the switch-gate charge and the gate routes (clkgen bench, 1.28 GHz). The
+the switch-gate charge and the gate routes (clkgen bench at 1.28 GHz on the
+extracted bank and drivers, in the same CI run and again in the `.ci/run`
+of commit 1850ccf). The
 gate path of the drawn bank (54 Ω at tt, mostly poly) and its wiring slow
 the gates past their limits, and the driver's high-threshold last stage
 spreads the gap over the corners (notes "Gate load of the drawn core", "Gate
@@ -126,14 +130,15 @@ c10c30c) give:
 | 320 MHz, ss_hot | 5.84 MHz | 5.76 MHz | 5.61 MHz | +0.65 MHz |
 | 320 MHz, ss_cold | 5.99 MHz | 5.97 MHz | 5.74 MHz | +0.74 MHz |
 
-`doc/groundpin.csv` gives the filter rows at ss_hot with 0.1 Ω and 0.25 nH
-or 1 nH in the macro's VSS, every figure above assuming the ideal ground of
+On the extracted bank and drivers of the same circuit, `doc/groundpin.csv`
+gives the filter rows at ss_hot with 0.1 Ω and 0.25 nH or 1 nH in the
+macro's VSS, every figure above assuming the ideal ground of
 the benches: the inductance raises the upper rejection rows (rej_100_hi
 19.36 and 21.54 dB, rej_320_hi 23.48 and 40.47 dB against 18.72 and
 21.34 dB) and rej_320_lo by up to 0.97 dB, lowers rej_100_lo by at most
 0.06 dB and lowers both losses by at most 0.23 dB (`make groundpin`, commit
-c10c30c). `doc/filter_mc.csv` gives f100 at ss_hot with 20 mismatch
-samples: rej_100_hi from 18.54 to 18.90 dB (sigma 0.09 dB) and il_100 from
+c10c30c). `doc/filter_mc.csv` gives f100 at ss_hot on the extracted bank
+and drivers with 20 mismatch samples: rej_100_hi from 18.54 to 18.90 dB (sigma 0.09 dB) and il_100 from
 2.34 to 2.39 dB (`make filter-mc`, commit c10c30c). `doc/crossings.md` gives
 each block at three crossings of the ranges on the extracted bank and
 drivers (`make crossings`, commit 5b0ed74): every filter, wake and
