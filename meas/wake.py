@@ -45,17 +45,52 @@ def measure(time, vout, fc, enable):
     return {"wake_us": 1e6 * (edges[last + 1] - enable)}
 
 
+def ready_rise(time, ready, supply, enable):
+    """First rise of READY through half the supply after enable, in seconds from enable.
+
+    READY must stay high from that rise to the end of the record, so a pulse or a
+    second rise is refused rather than read.
+    """
+    level = supply / 2
+    if (ready[time < enable] >= level).any():
+        raise MeasError("READY is high before --t-enable")
+    after = time >= enable
+    rises = wave.crossings(time[after], ready[after], level, rising=True)
+    falls = wave.crossings(time[after], ready[after], level, rising=False)
+    if not rises.size:
+        raise MeasError("READY does not rise in the record")
+    if falls.size or rises.size > 1:
+        raise MeasError(f"READY rises {rises.size} and falls {falls.size} times after --t-enable, once and never")
+    return rises[0] - enable
+
+
+def ready_figures(time, ready, supply, enable, wake_us):
+    rise_us = 1e6 * ready_rise(time, ready, supply, enable)
+    return {"ready_us": rise_us, "ready_after_wake_us": rise_us - wake_us}
+
+
 def main(argv=None):
     parser = report.Parser(prog="meas.wake")
     parser.add_argument("--fc", type=float, required=True)
     parser.add_argument("--t-enable", type=float, required=True)
     parser.add_argument("--file", default="wake.txt")
+    parser.add_argument("--ready", action="store_true",
+                        help="also time READY from the ready and vdd columns")
     options = parser.parse_args(argv)
 
     path = report.run_dir() / options.file
     report.progress(f"reading {options.file}")
-    time, columns = wave.read(path, ["vout"])
-    report.figures(measure(time, columns["vout"], options.fc, options.t_enable))
+    names = ["vout", "ready", "vdd"] if options.ready else ["vout"]
+    time, columns = wave.read(path, names)
+    values = measure(time, columns["vout"], options.fc, options.t_enable)
+
+    # time READY against the settled output
+    if options.ready:
+        supply = float(np.median(columns["vdd"]))
+        if supply <= 0:
+            raise MeasError(f"vdd column holds {supply:g} V")
+        values.update(ready_figures(time, columns["ready"], supply, options.t_enable, values["wake_us"]))
+    report.figures(values)
 
 
 if __name__ == "__main__":

@@ -26,14 +26,23 @@ def uneven(stop, step, seed=2):
     return np.append(time[time < stop], stop)
 
 
-def write_wake(folder, envelope, name="wake.txt"):
+def write_wake(folder, envelope, name="wake.txt", ready=()):
     # Step the envelope at zero crossings of the tone, one value for each period after enable.
     edges = ENABLE + PERIOD * np.arange(len(envelope) + 1)
     time = np.union1d(uneven(edges[-1], 25e-12), edges)
     index = np.floor((time - ENABLE) / PERIOD + 1e-9).astype(int)
     amplitude = np.where(time < ENABLE, 0.0, np.asarray(envelope)[np.clip(index, 0, len(envelope) - 1)])
     vout = 0.01 + amplitude * np.sin(2 * math.pi * FC * (time - ENABLE))
-    wave.write(folder / name, time, {"vout": vout, "vdd": np.full_like(time, 1.8)})
+
+    # Toggle READY with 100 ps ramps at the given times after enable
+    level = np.zeros_like(time)
+    for count, toggle in enumerate(ready):
+        ramp = np.clip((time - ENABLE - toggle) / 100e-12 + 0.5, 0, 1)
+        level = ramp if count % 2 == 0 else level * (1 - ramp)
+    columns = {"vout": vout, "vdd": np.full_like(time, 1.8)}
+    if ready:
+        columns["ready"] = 1.8 * level
+    wave.write(folder / name, time, columns)
 
 
 def run_module(folder, *args):
@@ -42,7 +51,7 @@ def run_module(folder, *args):
                           capture_output=True, text=True, timeout=60)
 
 
-def measure(monkeypatch, capsys, folder, *args):
+def measure_all(monkeypatch, capsys, folder, *args):
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     earlier = capsys.readouterr().out
     status = report.run("meas.wake", wake.main, list(args))
@@ -51,10 +60,17 @@ def measure(monkeypatch, capsys, folder, *args):
     assert status == 0, captured.err
     lines = captured.out.splitlines()
     assert lines[0].startswith("reading") and "=" not in lines[0]
-    assert len(lines) == 2
-    name, number = lines[1].split(" = ")
-    assert name == "wake_us"
-    return float(number)
+    values = {}
+    for line in lines[1:]:
+        name, number = line.split(" = ")
+        values[name] = float(number)
+    return values
+
+
+def measure(monkeypatch, capsys, folder, *args):
+    values = measure_all(monkeypatch, capsys, folder, *args)
+    assert list(values) == ["wake_us"]
+    return values["wake_us"]
 
 
 ARGS = ["--fc", "100e6", "--t-enable", str(ENABLE)]
@@ -89,7 +105,49 @@ def test_final_is_mean_of_last_periods(tmp_path, monkeypatch, capsys):
     assert measure(monkeypatch, capsys, tmp_path, *ARGS) == pytest.approx(25 * PERIOD * 1e6, abs=1e-6)
 
 
+def test_ready_after_wake(tmp_path, monkeypatch, capsys):
+    print("READY rising 8 periods after the output settles at period 15")
+    write_wake(tmp_path, [0] * 5 + [0.5] * 5 + [0.85] * 5 + [1.0] * 45, ready=[23 * PERIOD])
+    values = measure_all(monkeypatch, capsys, tmp_path, *ARGS, "--ready")
+    assert list(values) == ["wake_us", "ready_us", "ready_after_wake_us"]
+    assert values["wake_us"] == pytest.approx(0.15, abs=1e-6)
+    assert values["ready_us"] == pytest.approx(0.23, abs=1e-5)
+    assert values["ready_after_wake_us"] == pytest.approx(0.08, abs=1e-5)
+
+
+def test_ready_before_wake(tmp_path, monkeypatch, capsys):
+    print("READY rising 5 periods before the output settles at period 23")
+    write_wake(tmp_path, [0] * 5 + [0.95] * 7 + [1.15] * 11 + [1.0] * 37, ready=[18 * PERIOD])
+    values = measure_all(monkeypatch, capsys, tmp_path, *ARGS, "--ready")
+    assert values["ready_us"] == pytest.approx(0.18, abs=1e-5)
+    assert values["ready_after_wake_us"] == pytest.approx(-0.05, abs=1e-5)
+
+
 # refusals
+
+def test_refuses_ready_pulse(tmp_path):
+    print("refusing READY that falls again")
+    write_wake(tmp_path, [1.0] * 45, ready=[10 * PERIOD, 20 * PERIOD])
+    check_refusal(run_module(tmp_path, *ARGS, "--ready"), "READY rises 1 and falls 1 times")
+
+
+def test_refuses_ready_never(tmp_path):
+    print("refusing READY that never rises")
+    write_wake(tmp_path, [1.0] * 45, ready=[60 * PERIOD])
+    check_refusal(run_module(tmp_path, *ARGS, "--ready"), "READY does not rise in the record")
+
+
+def test_refuses_ready_early(tmp_path):
+    print("refusing READY already high before enable")
+    write_wake(tmp_path, [1.0] * 45, ready=[-20e-9])
+    check_refusal(run_module(tmp_path, *ARGS, "--ready"), "READY is high before --t-enable")
+
+
+def test_refuses_ready_missing(tmp_path):
+    print("refusing a table without the ready column")
+    write_wake(tmp_path, [1.0] * 45)
+    check_refusal(run_module(tmp_path, *ARGS, "--ready"), "no column 'ready'")
+
 
 def check_refusal(result, message):
     assert result.returncode != 0
