@@ -16,7 +16,9 @@ module seq (
     logic clear_n;
     logic enable_meta;
     logic enable_sync;
-    logic [READY_CYCLES + 1:0] running_pipe;
+    logic running_meta;
+    logic running_sync;
+    logic [READY_CYCLES - 1:0] running_count;
     logic [PCH_DELAY_CELLS:0] run_delayed;
 
     // Clear everything while off
@@ -38,14 +40,23 @@ module seq (
     assign run = enable_sync;
 
     // Synchronise running and count to READY
-    // running passes through two synchroniser flops and READY_CYCLES more, so
-    // ready rises READY_CYCLES cycles after the synchronised running.
+    // The count fills while the synchronised running is high and empties as
+    // soon as it is low, so READY rises READY_CYCLES cycles after the
+    // synchronised running rises and falls on the third edge after running
+    // falls. READY is the count's last flop, so it cannot glitch.
     always_ff @(posedge clk40 or negedge clear_n) begin
-        if (!clear_n) running_pipe <= '0;
-        else running_pipe <= {running_pipe[READY_CYCLES:0], running};
+        if (!clear_n) begin
+            running_meta <= 1'b0;
+            running_sync <= 1'b0;
+            running_count <= '0;
+        end else begin
+            running_meta <= running;
+            running_sync <= running_meta;
+            running_count <= running_sync ? {running_count[READY_CYCLES - 2:0], 1'b1} : '0;
+        end
     end
 
-    assign ready = running_pipe[READY_CYCLES + 1];
+    assign ready = running_count[READY_CYCLES - 1];
 
     // Delay the precharge return
     // The precharge switches must close only after the bank switches have

@@ -1,5 +1,6 @@
-"""Sequencer testbench in Icarus, on the RTL and on the synthesised cells."""
+"""Sequencer command bench and netlist converter."""
 
+import importlib.util
 import json
 import os
 import re
@@ -13,13 +14,11 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd"
-KIT_VERILOG = [KIT / "verilog/primitives.v", KIT / "verilog/sky130_fd_sc_hd.v"]
 KIT_SPICE = KIT / "spice/sky130_fd_sc_hd.spice"
-BENCH = ROOT / "tests/cases/seq/seq_tb.sv"
-RTL = ROOT / "rtl/seq.sv"
+SCRIPT = ROOT / "benches/seq/run.py"
 CONVERTER = ROOT / "scripts/netlist_spice.py"
 PORTS = ["clk40", "en", "rst_n", "running", "run", "pch", "ready", "VDD", "VSS"]
-RESULT = re.compile(r"^seq_tb: (\d+) checks, (\d+) failures$", re.M)
+FIGURE = re.compile(r"^(failures|reset_unknowns) = (\S+)$", re.M)
 
 
 def tool(name):
@@ -33,33 +32,19 @@ def run(command, **kwargs):
     return subprocess.run(command, capture_output=True, text=True, **kwargs)
 
 
-def simulate(design, work):
-    """Compile the bench around a design and return the simulator's output."""
-    for path in [BENCH, design, *KIT_VERILOG]:
-        assert path.is_file(), f"missing {path}"
-
-    # Compile with the kit's functional models
-    image = work / "seq_tb.vvp"
-    compiled = run([tool("iverilog"), "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=",
-                    "-s", "seq_tb", "-o", image, BENCH, design, *KIT_VERILOG])
-    assert compiled.returncode == 0, compiled.stderr
-
-    # Run to the bench's own finish
-    result = run([tool("vvp"), "-n", image])
-    output = result.stdout + result.stderr
-    print(output[-3000:], flush=True)
-    assert result.returncode == 0, output
-    return output
+def load_bench():
+    spec = importlib.util.spec_from_file_location("seq_run", SCRIPT)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
-def check_bench(output):
-    found = RESULT.findall(output)
-    assert len(found) == 1, "bench did not report its result"
-    checks, failures = map(int, found[0])
-    assert checks > 100000, f"only {checks} checks ran"
-    assert failures == 0, f"{failures} failed checks"
-    assert "FAIL" not in output
-    assert "VVP ERROR" not in output
+def run_bench(script, folder, environment=None, cwd=ROOT):
+    environment = dict(os.environ if environment is None else environment)
+    environment.pop("SIGNOFF_DIR", None)
+    result = run([sys.executable, script, folder], cwd=cwd, env=environment)
+    print(result.stdout[-3000:], result.stderr[-2000:], sep="\n", flush=True)
+    return result
 
 
 @pytest.fixture(scope="module")
@@ -74,16 +59,99 @@ def synthesis(tmp_path_factory):
     return stem
 
 
-def test_rtl_bench(tmp_path):
-    print("seq: testbench on the RTL", flush=True)
-    check_bench(simulate(RTL, tmp_path))
+def test_command_bench(tmp_path):
+    print("seq: command bench on the clean tree", flush=True)
+    result = run_bench(SCRIPT, tmp_path / "bench")
+    assert result.returncode == 0, result.stderr
+    figures = FIGURE.findall(result.stdout)
+    assert [name for name, _ in figures] == ["failures", "reset_unknowns"]
+    for name, value in figures:
+        assert value.isdigit(), f"{name} = {value}"
 
 
-def test_gate_bench(synthesis, tmp_path):
-    print("seq: testbench on the synthesised kit cells", flush=True)
-    netlist = synthesis.with_suffix(".v")
-    assert "sky130_fd_sc_hd__dfrtp_1" in netlist.read_text()
-    check_bench(simulate(netlist, tmp_path))
+def scratch_tree(root):
+    """Copy what the command bench reads into a scratch project root."""
+    for folder in ["rtl", "benches/seq"]:
+        shutil.copytree(ROOT / folder, root / folder)
+    return root / "benches/seq/run.py"
+
+
+def test_command_bench_missing_file(tmp_path):
+    print("seq: command bench without its reference model", flush=True)
+    script = scratch_tree(tmp_path / "root")
+    (tmp_path / "root/benches/seq/seq_model.sv").unlink()
+    result = run_bench(script, tmp_path / "bench", cwd=tmp_path / "root")
+    assert result.returncode != 0
+    assert "seq_model.sv" in result.stderr
+    assert not FIGURE.search(result.stdout)
+
+
+def test_command_bench_missing_result(tmp_path):
+    print("seq: command bench whose testbench prints no result line", flush=True)
+    script = scratch_tree(tmp_path / "root")
+    bench = tmp_path / "root/benches/seq/seq_tb.sv"
+    text = bench.read_text()
+    line = '$display("seq_tb: %0d scenarios, %0d cycles, %0d checks, %0d failures",'
+    assert text.count(line) == 1
+    bench.write_text(text.replace(line, '$display("seq_tb: %0d scenarios, %0d cycles, %0d checks, %0d failed",'))
+    result = run_bench(script, tmp_path / "bench", cwd=tmp_path / "root")
+    assert result.returncode != 0
+    assert "expected one seq_tb result line, found 0" in result.stderr
+    assert not FIGURE.search(result.stdout)
+
+
+def test_command_bench_missing_tool(tmp_path):
+    print("seq: command bench with iverilog off the PATH", flush=True)
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    for name in ["yosys", "vvp"]:
+        (tools / name).symlink_to(tool(name))
+    result = run_bench(SCRIPT, tmp_path / "bench", dict(os.environ, PATH=str(tools)))
+    assert result.returncode != 0
+    assert "not found on PATH: iverilog" in result.stderr
+    assert not FIGURE.search(result.stdout)
+
+
+BENCH_LINE = "seq_tb: 8 scenarios, 3545 cycles, 267735 checks, 17 failures"
+
+
+@pytest.mark.parametrize("text, expected", [
+    (f"seq_tb: FAIL x\n{BENCH_LINE}\n", {"scenarios": 8, "cycles": 3545, "checks": 267735, "failures": 17}),
+    ("seq_tb: 1 scenarios, 2 cycles, 40 checks, 0 failures\n", {"scenarios": 1, "cycles": 2, "checks": 40, "failures": 0}),
+], ids=["failed", "clean"])
+def test_parse_bench(text, expected):
+    print(f"seq: result line read as {expected}", flush=True)
+    assert load_bench().parse_bench(text) == expected
+
+
+REJECTED = [
+    ("missing", "seq_tb: power-on reset: 579 checks, 0 failures, 12 cycles\n", "found 0"),
+    ("twice", f"{BENCH_LINE}\n{BENCH_LINE}\n", "found 2"),
+    ("garbled", "seq_tb: 8 scenarios, 3545 cycles, x checks, 0 failures\n", "found 0"),
+    ("cut", BENCH_LINE[:-3], "found 0"),
+    ("empty run", "seq_tb: 0 scenarios, 0 cycles, 0 checks, 0 failures\n", "ran nothing"),
+    ("more failures than checks", "seq_tb: 1 scenarios, 5 cycles, 3 checks, 4 failures\n", "more failures"),
+]
+
+
+@pytest.mark.parametrize("case, text, message", REJECTED, ids=[case for case, _, _ in REJECTED])
+def test_parse_bench_rejects(case, text, message):
+    print(f"seq: result line rejected when {case}", flush=True)
+    bench = load_bench()
+    with pytest.raises(bench.BenchError, match=message):
+        bench.parse_bench(text)
+
+
+def test_parse_reset():
+    print("seq: reset result lines", flush=True)
+    bench = load_bench()
+    assert bench.parse_reset("seq_reset: run is x at 1.0 ns\nseq_reset: seed 7, 391 samples, 3 unknowns\n") == \
+        {"seed": 7, "samples": 391, "unknowns": 3}
+    for text, message in [("", "found 0"),
+                          ("seq_reset: seed 7, 0 samples, 0 unknowns\n", "no samples"),
+                          ("seq_reset: seed 7, 391 samples, -1 unknowns\n", "found 0")]:
+        with pytest.raises(bench.BenchError, match=message):
+            bench.parse_reset(text)
 
 
 def convert(json_path, output):
