@@ -39,13 +39,16 @@ signoff: build
 		signoff run $$config || exit 1; \
 	done
 
-# Datasheet table and plots from the last sign-off run
+# Datasheet, its plots and the README's results table from the last sign-off
+# run. The commit is the HEAD of the clone that holds the run, so set
+# SIGNOFF_COMMIT when that clone has moved on since.
+SIGNOFF_COMMIT ?= $(shell git -C $(SIGNOFF_OUT) rev-parse --short HEAD 2>/dev/null)
+SIGNOFF_RUN ?= `signoff run $(CONFIG)` at commit $(SIGNOFF_COMMIT)
+
 datasheet: deps
-	$(PYTHON) scripts/datasheet.py $(SIGNOFF_OUT)/spec/values.csv \
-		--run "signoff run signoff/meinpathfilter.toml (swbank and drv extracted, every other block schematic), as .ci/run makes it" \
-		--source "extracted swbank and drv"
-	$(PYTHON) scripts/plot_datasheet.py --clkgen $(SIGNOFF_OUT)/spec/clkgen/tt \
-		--filter $(SIGNOFF_OUT)/spec/f320/tt --label "extracted swbank and drv, tt" --out doc/plots
+	$(PYTHON) scripts/plot_datasheet.py $(SIGNOFF_OUT) --run '$(SIGNOFF_RUN)'
+	$(PYTHON) scripts/datasheet.py $(SIGNOFF_OUT) --run '$(SIGNOFF_RUN)' \
+		--cells signoff/swbank.toml signoff/drv.toml --readme README.md
 
 clean:
 	rm -rf build

@@ -2,10 +2,17 @@ Design review findings
 ======================
 
 The plan of meinpathfilter was reviewed in four rounds: before and during the
-first transistor cut, before the core was drawn, and on the drawn core. The table gives each finding, the fix that the design
-carries, and the bench or run that covers it. Every bench named here is a
-signoff bench of ``signoff/meinpathfilter.toml`` and runs at every corner of
-the specification unless its row names fewer.
+first transistor cut, before the core was drawn, and on the drawn core. The
+table gives each finding, the fix that the design carries, and the bench,
+test or run that covers it. A bench named here is a bench of
+``signoff/meinpathfilter.toml`` and runs at every corner of the
+specification unless its row names fewer, and swbank_ron and drv_fall are
+the benches of ``signoff/swbank.toml`` and ``signoff/drv.toml``. Three
+covering benches are not built yet and are named here by the names that
+they will carry: the sequencer bench seq, the flow bench flow, and the READY
+rows ready_settled and ready_time of the wake bench. Until they land, the
+sequencer's rows seq_bench, seq_reset, seq_setup, seq_hold and seq_route
+stand in ``signoff/pending``.
 
 First review
 ------------
@@ -29,8 +36,8 @@ First review
        stage became a high-threshold device) at tt, ss_hot and ff_hot. The
        first cut takes 25 nH and 251 pF, the point with the most rejection
        at 100 MHz whose loss at 320 MHz stays below 4 dB at ff_hot. The
-       lower rejection row at 100 MHz still misses at ss_hot and is listed
-       in ``signoff/pending``. The shunt node capacitor was dropped (see
+       lower rejection row at 100 MHz still missed at ss_hot with that
+       point, which R14 fixed. The shunt node capacitor was dropped (see
        R11).
      - f100 and f320 at every corner, ``make sweep``
    * - R2
@@ -39,18 +46,20 @@ First review
        dead time costs rejection.
      - The gap is judged at 0.75 V at the switch gates and must lie between
        0 and 25 ps.
-     - clkgen (rows gate_gap_min and gate_gap_max). The gap holds at tt but
-       not at ff_hot and the slow corners, and the 20-sample mismatch row is
-       not built yet. Both are listed in ``signoff/pending``.
+     - clkgen (rows gate_gap_min and gate_gap_max), clkgen_mc (rows
+       gate_gap_mismatch_min and gate_gap_mismatch_max). gate_gap_max and
+       gate_gap_mismatch_max miss at the slow corners and are listed in
+       ``signoff/pending``.
    * - R3
      - serious
      - The planned driver could not meet edges, leakage and power together.
      - Gate fall at most 80 ps and rise at most 150 ps at ss. The pd bench
        showed the standard-threshold last stage leaking 15 µA at ff_hot, so
        the last-stage pfet is a 64 µm high-threshold device.
-     - clkgen (rows gate_rise and gate_fall, and drv_power_mw, which holds
-       the switch-gate charge as well as the drivers' own and is judged
-       against the 3.8 mW of both budgets), f320 power_mw, pd
+     - clkgen (rows gate_rise and gate_fall, and the printed figures
+       clkgen_power_mw and drv_power_mw, the latter with the switch-gate
+       charge), f320 (power_320), pd (pd_current), leak (pd_leak_budget),
+       drv_fall (gate_fall of one driver)
    * - R4
      - serious
      - A late Q-bar from a TSPC flop makes unequal phase widths, with overlap
@@ -66,41 +75,46 @@ First review
      - Every dynamic node is forced to a rail while the raw ``run`` is low,
        and the decoders are gated by the raw and the retimed ``run``.
      - pd (rows pd_current and pd_nodes, the worst clkgen node), with CLK4X
-       stopped high and stopped low, and leak (row pd_leak_budget, unmet
-       and listed in ``signoff/pending``)
+       stopped high and stopped low, and leak (row pd_leak_budget)
    * - R6
      - serious
      - A host that stops CLK40 right after EN falls leaves the macro running.
      - EN low or RST_N low clears ``run`` and READY asynchronously, and
        ``pch`` rises after a fixed delay.
-     - pd (both clocks stopped after EN falls), the Icarus sequencer test in
-       ``make test``; the Verilator sequencer bench is not built yet
+     - pd (both clocks stopped after EN falls), the Icarus sequencer test
+       ``tests/test_seq_rtl.py`` in ``make test``, and the sequencer bench
+       seq (seq_bench and seq_reset, EN falling while CLK40 is stopped),
+       which is not built yet
    * - R7
      - serious
      - An inverting driver turns slow decoder rises into slow gate falls and
        widens every pulse into overlap.
      - The driver has two stages and is non-inverting, with late rise and
        early fall at the switch gate.
-     - clkgen
+     - clkgen (gate_rise, gate_fall, gate_gap_min)
    * - R8
      - minor
      - READY counted from EN alone rises before a late CLK4X has started the
        banks.
      - ``clkgen`` raises ``running`` after a whole divider cycle, and READY
        is counted from it.
-     - wake, the clkgen late-clock run, the Icarus sequencer test
+     - wake (wake_100, and the READY rows ready_settled and ready_time,
+       which are not built yet), the clkgen late-clock run (divider_start),
+       ``tests/test_seq_rtl.py``, and the sequencer bench seq, which is not
+       built yet
    * - R9
      - minor
      - A three-tone 434 MHz window costs 2.7 times the run budget.
      - f434 measures the centre tone alone over whole periods of fc.
-     - f434 run cost
+     - f434 (il_434) and its ``tran_points`` figure
    * - R10
      - minor
      - A baseband capacitor fault planted in one bank can escape the
        bandwidth rows.
-     - The fault is to be planted in the shared ``bbcap`` cell.
-     - not built yet, because its row needs the model bench; listed in
-       ``signoff/pending``
+     - The fault is planted in the shared ``bbcap`` cell
+       (``tests/faults/bbcap_small.patch``, capacitors ten times too small).
+     - the planted fault of ``signoff/meinpathfilter.toml``, which must
+       fail bw_100 in the faults check of every sign-off run
 
 Second review
 -------------
@@ -128,7 +142,8 @@ Second review
        capacitors was left out.
      - The top level carries kit metal resistors for each route, sized from
        the floorplan.
-     - every whole-macro bench
+     - every whole-macro bench (f100, f180, f320, f434, wake, pd, and the
+       short runs of agree)
    * - R13
      - serious
      - A dynamic flop that retimes ``run`` or holds ``running`` loses its
@@ -168,9 +183,11 @@ Third review
      - serious
      - The passband peaks 1 to 2 MHz above fc and is only 6 to 7 MHz wide,
        which a centre tone alone does not show.
-     - The design is run at fc -/+ 4 and 8 MHz at both centres at tt and
-       ss_cold, and the gains relative to fc are kept for the model.
-     - ``make offcentre`` (``doc/offcentre.csv``)
+     - The extracted core is run at fc -/+ 2, 4 and 6 MHz at both centres
+       at tt, ss_hot and ss_cold, and the model is compared at the same
+       points.
+     - ``make offcentre`` (``doc/offcentre.csv``), ``make
+       offcentre-model`` (``doc/offcentre_model.csv``)
    * - R16
      - serious
      - A smaller DC block lowers each port's conductance at fc and narrows
@@ -231,8 +248,9 @@ Third review
        precharge return can vanish from the routed sequencer.
      - The flow script marks the chain dont_touch and checks the routed
        netlist for it.
-     - not built yet (seq_setup, seq_hold and seq_route in
-       ``signoff/pending``)
+     - the flow bench flow (seq_setup, seq_hold and seq_route, and its own
+       row seq_delay_chain, which finds the chain in the routed netlist),
+       not built yet
    * - R22
      - minor
      - The worst rej_100_hi and il_100 lie at slow transistors with low
@@ -302,7 +320,8 @@ Review of the drawn core
        when CLK4X stops").
      - clkgen_recover at every corner (ring forced to 0101, 0000 and 1101,
        400 MHz hold), clkgen_pause at ff_hot (CLK4X stopped 20 µs low and
-       high)
+       high), and the sequencer bench seq for READY's answer to
+       ``running``, which is not built yet
    * - R27
      - minor
      - Every bench ties the macro's VSS to the ideal RF ground, and a series
@@ -338,5 +357,5 @@ Review of the drawn core
        and two short clock transients. The agreement bench sets each run's
        length from the model's settling time and stays under 22,000 points
        per corner. The 20 µs CLK4X pauses run at ff_hot alone.
-     - the CI wall time and each bench's ``tran_points``
+     - the wall time of ``.ci/run`` and each bench's ``tran_points``
 
