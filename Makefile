@@ -9,6 +9,7 @@ SIGNOFF_OUT ?= build/signoff/meinpathfilter
 all: build
 
 include mk/seq.mk
+include mk/flow.mk
 include mk/sweep.mk
 include mk/layout.mk
 include mk/extract.mk
