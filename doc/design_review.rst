@@ -7,12 +7,8 @@ table gives each finding, the fix that the design carries, and the bench,
 test or run that covers it. A bench named here is a bench of
 ``signoff/meinpathfilter.toml`` and runs at every corner of the
 specification unless its row names fewer, and swbank_ron and drv_fall are
-the benches of ``signoff/swbank.toml`` and ``signoff/drv.toml``. Three
-covering benches are not built yet and are named here by the names that
-they will carry: the sequencer bench seq, the flow bench flow, and the READY
-rows ready_settled and ready_time of the wake bench. Until they land, the
-sequencer's rows seq_bench, seq_reset, seq_setup, seq_hold and seq_route
-stand in ``signoff/pending``.
+the benches of ``signoff/swbank.toml`` and ``signoff/drv.toml``. The
+sequencer bench seq and the flow bench flow have no corners.
 
 First review
 ------------
@@ -81,10 +77,10 @@ First review
      - A host that stops CLK40 right after EN falls leaves the macro running.
      - EN low or RST_N low clears ``run`` and READY asynchronously, and
        ``pch`` rises after a fixed delay.
-     - pd (both clocks stopped after EN falls), the Icarus sequencer test
-       ``tests/test_seq_rtl.py`` in ``make test``, and the sequencer bench
-       seq (seq_bench and seq_reset, EN falling while CLK40 is stopped),
-       which is not built yet
+     - pd (both clocks stopped after EN falls), and the sequencer bench seq
+       (seq_bench and seq_reset, EN falling while CLK40 is stopped and EN
+       raised again before CLK40 returns), which also catches the planted
+       early-READY fault
    * - R7
      - serious
      - An inverting driver turns slow decoder rises into slow gate falls and
@@ -98,10 +94,9 @@ First review
        banks.
      - ``clkgen`` raises ``running`` after a whole divider cycle, and READY
        is counted from it.
-     - wake (wake_100, and the READY rows ready_settled and ready_time,
-       which are not built yet), the clkgen late-clock run (divider_start),
-       ``tests/test_seq_rtl.py``, and the sequencer bench seq, which is not
-       built yet
+     - wake (wake_100, and the READY rows ready_settled and ready_time),
+       the clkgen late-clock run (divider_start), and the sequencer bench
+       seq (running 300 ns to 3 µs late, or never)
    * - R9
      - minor
      - A three-tone 434 MHz window costs 2.7 times the run budget.
@@ -249,8 +244,8 @@ Third review
      - The flow script marks the chain dont_touch and checks the routed
        netlist for it.
      - the flow bench flow (seq_setup, seq_hold and seq_route, and its own
-       row seq_delay_chain, which finds the chain in the routed netlist),
-       not built yet
+       row seq_delay_chain, which follows the chain from ``run`` to the
+       ``pch`` gate in the routed netlist)
    * - R22
      - minor
      - The worst rej_100_hi and il_100 lie at slow transistors with low
@@ -321,7 +316,8 @@ Review of the drawn core
      - clkgen_recover at every corner (ring forced to 0101, 0000 and 1101,
        400 MHz hold), clkgen_pause at ff_hot (CLK4X stopped 20 µs low and
        high), and the sequencer bench seq for READY's answer to
-       ``running``, which is not built yet
+       ``running`` (READY low by the third CLK40 edge after ``running``
+       falls, note "READY stayed high after running fell")
    * - R27
      - minor
      - Every bench ties the macro's VSS to the ideal RF ground, and a series

@@ -127,9 +127,10 @@ extracted bank and drivers, in the same run). The gate path of the drawn
 bank (54 Ω at tt, mostly poly) and its wiring slow the gates past their
 limits, and the driver's high-threshold last stage spreads the gap over the
 corners (notes "Gate load of the drawn core", "Gate path of the switch bank"
-and "Retimed phase outputs of the clock generator"). The sequencer's bench,
-reset test and flow rows are not built yet. Those, and every other pending
-row above, are listed with their reasons in `signoff/pending`.
+and "Retimed phase outputs of the clock generator"). These rows and the
+bank's on-resistance are out of reach after three recorded attempts each,
+which their rows carry in the configuration, and they are listed with their
+reasons in `signoff/pending`.
 
 The band was chosen with the model (note "Band at 320 MHz under 5 MHz at the
 slow corners"). Seven tones 2 MHz apart on the extracted core (`make
@@ -166,14 +167,15 @@ row the specification sets at tt.
 ## Getting started
 
 The project needs `signoff`, the sign-off command installed on this machine,
-besides ngspice, Yosys, Icarus Verilog, KLayout's Python module (`$PYTHON_EXE`),
+besides ngspice, Yosys, Icarus Verilog, OpenROAD with the OpenROAD flow
+scripts under `FLOW_HOME`, KLayout and its Python module (`$PYTHON_EXE`),
 Python 3 and the SKY130 PDK under `PDK_ROOT`. Each command below installs the
 Python packages that it needs, builds the sequencer netlist, draws the bank
 and the driver and extracts them first.
 
 ```
 make main    # whole macro at the 320 MHz centre, tt; prints its figures
-make test    # unit tests of the measurement code, the layout's wire file and the sequencer RTL
+make test    # unit tests of the measurement code, the layout's wire file, the sequencer and flow benches and the datasheet
 ```
 
 `make main` takes a few CPU-minutes and leaves its runs in `build/main/`.
@@ -192,6 +194,8 @@ make test    # unit tests of the measurement code, the layout's wire file and th
 | `make filter-mc` | runs f100 at ss_hot with 20 mismatch samples and writes `doc/filter_mc.csv` |
 | `make model-test` | runs the model's unit tests |
 | `make crossings` | runs each block's shortest bench at the three crossings of the ranges and writes `doc/crossings.md` |
+| `make seq-bench` | runs the sequencer's self-checking testbench and reset test in Icarus, on the RTL and on the synthesised netlist, into `build/seq_bench/` |
+| `make flow` | takes the sequencer through the stock OpenROAD flow on sky130hd into `build/flow/` and prints its slack, routing violations and delay chain (about a CPU-minute) |
 | `make datasheet` | writes `doc/datasheet.md`, its plots and the results table above from the last sign-off run in `SIGNOFF_OUT` (the model's plots reuse the run's block parameters, so no simulation runs) |
 
 ## Sign-off
@@ -201,7 +205,12 @@ the specification and judges each figure against the locked limits in
 `signoff/meinpathfilter.limits.toml`. `signoff/swbank.toml` and
 `signoff/drv.toml` sign off the drawn cells on their own: DRC, LVS, the
 on-resistance of one switch and the gate fall of one driver, and the planted
-fault of a dropped source contact, which LVS must catch. Only a last line of
+fault of a dropped source contact, which LVS must catch. The sequencer's
+bench `seq` and its flow bench `flow` run once, with no corner. Three faults
+are planted in `signoff/meinpathfilter.toml`: the bias divider's upper leg
+ten times short (caught by pd_current), the baseband capacitors ten times
+too small (bw_100, through the model) and READY's count cleared by RST_N
+alone (seq_bench). Only a last line of
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in `signoff/pending` with its reason, and the design is not signed
 off. The CI script `.ci/run` builds everything, runs `make test` and

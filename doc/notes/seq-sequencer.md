@@ -178,5 +178,7 @@ The supply current of `seq` alone with CLK40 stopped was 3.0 nA (EN low) and
 ## Limitations
 
 The kit's cell subcircuits give no junction areas and `build/seq.spice` has no
-estimated wire loads. The stock OpenROAD flow, its slack and the Verilator
-bench have not been run on `seq`.
+estimated wire loads. The whole-macro benches simulate this synthesised
+netlist, not the routed one of the flow bench, which adds port buffers, two
+removal-repair buffers and a clock tree (note "Sequencer through the stock
+OpenROAD flow"). No transistor run of the routed netlist has been made.
