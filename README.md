@@ -61,7 +61,8 @@ signed off by `signoff/swbank.toml` and `signoff/drv.toml`.
 ## Results
 
 The figures come from `signoff run signoff/meinpathfilter.toml` at commit
-4b3b17b, run by `.ci/run` in a fresh clone (SIGNOFF OPEN). The whole-macro
+bbe65dd, run by `.ci/run` in a fresh clone with an empty HOME (SIGNOFF OPEN,
+14 min 51 s of wall time and 93 CPU-minutes on 8 cores). The whole-macro
 benches run the drawn switch banks and drivers from their extracted
 netlists, with the bank's generated wire resistance and gate path, and every
 other block on its schematic. The rows bw_100, bw_320, nf_320 and
@@ -81,11 +82,11 @@ the drawn cells' own rows, from `signoff run signoff/swbank.toml` and
 | Row | Bench | Limit | tt | Worst | Margin | Status |
 |---|---|---|---|---|---|---|
 | il_100 | f100 | ≤ 4 dB | 2.678 dB | 2.934 dB, ff_hot | 1.066 dB | met |
-| il_320 | f320 | ≤ 4 dB | 3.336 dB | 3.533 dB, ff_hot | 0.4666 dB | met |
-| rej_100_lo | f100 | ≥ 18 dB | 24.39 dB | 19.97 dB, ss_hot | 1.969 dB | met |
-| rej_100_hi | f100 | ≥ 18 dB | 22.45 dB | 18.72 dB, ss_hot | 0.7186 dB | met |
-| rej_320_lo | f320 | ≥ 18 dB | 25.26 dB | 19.51 dB, ss_hot | 1.507 dB | met |
-| rej_320_hi | f320 | ≥ 18 dB | 26.66 dB | 21.34 dB, ss_hot | 3.343 dB | met |
+| il_320 | f320 | ≤ 4 dB | 3.33 dB | 3.533 dB, ff_hot | 0.4666 dB | met |
+| rej_100_lo | f100 | ≥ 18 dB | 24.39 dB | 19.97 dB, ss_hot | 1.967 dB | met |
+| rej_100_hi | f100 | ≥ 18 dB | 22.45 dB | 18.72 dB, ss_hot | 0.7247 dB | met |
+| rej_320_lo | f320 | ≥ 18 dB | 25.27 dB | 19.55 dB, ss_hot | 1.545 dB | met |
+| rej_320_hi | f320 | ≥ 18 dB | 26.63 dB | 21.38 dB, ss_hot | 3.38 dB | met |
 | bw_100 | model | 5 to 20 MHz | 7.517 MHz | 6.354 MHz, ss_hot | 1.354 MHz | met |
 | bw_320 | model | 5 to 20 MHz | 6.953 MHz | 5.611 MHz, ss_hot | 0.611 MHz | met |
 | wake_100 | wake | ≤ 1 µs | 0.13 µs | 0.15 µs, ss_cold | 0.85 µs | met |
@@ -94,22 +95,24 @@ the drawn cells' own rows, from `signoff run signoff/swbank.toml` and
 | function_tt | f180 | ≤ 4 dB | 2.4 dB | 2.4 dB, tt | 1.6 dB | met |
 | function | f180 | ≤ 4 dB | 2.4 dB | 2.541 dB, ff_hot | 1.459 dB | met |
 | divider_start | clkgen | = 1 | 1 | 1, tt |  | met |
-| model_agreement | agree | ≤ 0.5 dB | 0.1206 dB | 0.1831 dB, ss_cold | 0.3169 dB | met |
-| seq_bench | seq | ≤ 0 | – | not run |  | pending |
-| seq_reset | seq | ≤ 0 | – | not run |  | pending |
-| seq_setup | flow | ≥ 0 ns | – | not run |  | pending |
-| seq_hold | flow | ≥ 0 ns | – | not run |  | pending |
-| seq_route | flow | ≤ 0 | – | not run |  | pending |
+| model_agreement | agree | ≤ 0.5 dB | 0.1206 dB | 0.1842 dB, ss_cold | 0.3158 dB | met |
+| seq_bench | seq | ≤ 0 | – | 0 | 0 | met |
+| seq_reset | seq | ≤ 0 | – | 0 | 0 | met |
+| seq_setup | flow | ≥ 0 ns | – | 4.14 ns | 4.14 ns | met |
+| seq_hold | flow | ≥ 0 ns | – | 0.196 ns | 0.196 ns | met |
+| seq_route | flow | ≤ 0 | – | 0 | 0 | met |
 | nf_320 (stretch) | model | ≤ 6 dB | 2.538 dB | 3.132 dB, ff_hot | 2.868 dB | met |
-| il_434 (stretch) | f434 | ≤ 5 dB | 4.315 dB | 4.749 dB, ff_hot | 0.2512 dB | met |
-| pd_nodes | pd | ≤ 50 mV | 0.006579 mV | 0.2364 mV, ff_hot | 49.76 mV | met |
+| il_434 (stretch) | f434 | ≤ 5 dB | 4.337 dB | 4.748 dB, ff_hot | 0.2523 dB | met |
+| pd_nodes | pd | ≤ 50 mV | 0.006582 mV | 0.2364 mV, ff_hot | 49.76 mV | met |
 | pd_leak_budget | leak | ≤ 0.8 µA | – | 0.4674 µA, ff_hot | 0.3326 µA | met |
+| ready_settled | wake | ≥ 0 µs | 0.09831 µs | 0.07841 µs, ss_cold | 0.07841 µs | met |
+| ready_time | wake | ≤ 1 µs | 0.2283 µs | 0.2284 µs, ss_hot | 0.7716 µs | met |
 | gate_gap_min | clkgen | ≥ 0 ps | 17.86 ps | 2.88 ps, ff_hot | 2.88 ps | met |
-| gate_gap_max | clkgen | ≤ 25 ps | 19.74 ps | 40.47 ps, ss_cold | −15.47 ps | pending |
-| gate_fall | clkgen | ≤ 80 ps | 81.32 ps | 109 ps, ss_hot | −28.99 ps | pending |
-| gate_rise | clkgen | ≤ 150 ps | 150.2 ps | 194.8 ps, ss_cold | −44.79 ps | pending |
+| gate_gap_max | clkgen | ≤ 25 ps | 19.74 ps | 40.47 ps, ss_cold | −15.47 ps | out of reach, best 40.47 ps |
+| gate_fall | clkgen | ≤ 80 ps | 81.32 ps | 109 ps, ss_hot | −28.99 ps | out of reach, best 109 ps |
+| gate_rise | clkgen | ≤ 150 ps | 150.2 ps | 194.8 ps, ss_cold | −44.79 ps | out of reach, best 194.8 ps |
 | gate_gap_mismatch_min | clkgen_mc | ≥ 0 ps | – | 15.81 ps, ff_hot sample 18 | 15.81 ps | met |
-| gate_gap_mismatch_max | clkgen_mc | ≤ 25 ps | – | 115.3 ps, ss_cold sample 4 | −90.34 ps | pending |
+| gate_gap_mismatch_max | clkgen_mc | ≤ 25 ps | – | 115.3 ps, ss_cold sample 4 | −90.34 ps | out of reach, best 115.3 ps |
 | divider_recover_start | clkgen_recover | ≤ 5.5 periods | 4.685 periods | 4.976 periods, ss_cold | 0.5236 periods | met |
 | divider_recover_start_phases | clkgen_recover | = 1 | 1 | 1, tt |  | met |
 | divider_recover_stop | clkgen_pause | ≤ 5.5 periods | – | 4.063 periods, ff_hot | 1.437 periods | met |
@@ -117,7 +120,8 @@ the drawn cells' own rows, from `signoff run signoff/swbank.toml` and
 | running_clear | clkgen_pause | ≥ 1 | – | 1, ff_hot | 0 | met |
 | running_restore | clkgen_pause | ≥ 1 | – | 1, ff_hot | 0 | met |
 | running_hold_400 | clkgen_recover | ≥ 1 | 1 | 1, tt | 0 | met |
-| swbank `ron` | swbank_ron | ≤ 7 Ω | 4.477 Ω, worst of 4 values | 7.154 Ω, ss_hot | −0.1543 Ω | pending |
+| seq_delay_chain | flow | = 5 | – | 5 |  | met |
+| swbank `ron` | swbank_ron | ≤ 7 Ω | 4.477 Ω, worst of 4 values | 7.154 Ω, ss_hot | −0.1543 Ω | out of reach, best 7.154 Ω |
 | drv `gate_fall` | drv_fall | ≤ 80 ps | 60.31 ps | 77.05 ps, ss_hot | 2.952 ps | met |
 <!-- End of the generated results table -->
 
@@ -147,7 +151,13 @@ c10c30c) give:
 | 320 MHz, ss_hot | 5.84 MHz | 5.76 MHz | 5.61 MHz | +0.65 MHz |
 | 320 MHz, ss_cold | 5.99 MHz | 5.97 MHz | 5.74 MHz | +0.74 MHz |
 
-On the extracted bank and drivers of the same circuit, `doc/groundpin.csv`
+The off-centre runs above and the ground-pin, mismatch and crossing runs
+below were made before the sequencer's READY count was changed to clear as
+soon as `running` falls (note "READY stayed high after running fell"). The
+filter path did not change, and the filter rows of the run above match those
+of 4b3b17b within 0.14 dB (rej_320_lo at ss_cold, 21.05 against 21.19 dB).
+
+On the extracted bank and drivers of the same filter, `doc/groundpin.csv`
 gives the filter rows at ss_hot with 0.1 Ω and 0.25 nH or 1 nH in the
 macro's VSS, every figure above assuming the ideal ground of
 the benches: the inductance raises the upper rejection rows (rej_100_hi
