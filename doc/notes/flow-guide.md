@@ -44,7 +44,8 @@ run leaves about 40 MB in its folder.
 
 Both Liberty corners are taken cold because that is where the chain and the
 flops are slowest at ss and fastest at ff. Single-corner OpenSTA runs of the
-routed netlist with the flow's SPEF and SDC gave:
+routed netlist with the flow's SPEF and SDC, before the READY count was
+changed (17 synthesised cells), gave:
 
 | Liberty | Worst setup slack | Worst hold slack | Chain, `run` flop Q to last delay cell |
 |---|---|---|---|
@@ -84,15 +85,15 @@ running synchroniser".
 
 | Figure | Read from | Last run |
 |---|---|---|
-| `setup_slack_ns` | `finish__timing__setup__ws` in `logs/.../6_report.json`, worst over both corners | 4.1355 |
-| `hold_slack_ns` | `finish__timing__hold__ws` in the same file | 0.1898 |
+| `setup_slack_ns` | `finish__timing__setup__ws` in `logs/.../6_report.json`, worst over both corners | 4.1397 |
+| `hold_slack_ns` | `finish__timing__hold__ws` in the same file | 0.1960 |
 | `route_violations` | `detailedroute__route__drc_errors` in `logs/.../5_2_route.json`, which must equal the count in `reports/.../5_route_drc.rpt` | 0 |
 | `delay_cells` | `results/.../6_final.v` | 5 |
 
 Both slacks include the asynchronous checks (recovery and removal). The worst
-setup path is the max delay from `running` into `running_pipe[0]` at the slow
-corner, and the worst hold path is between the `running` pipeline flops at the
-fast corner. The specification's rows ask for both slacks of at least 0, no
+setup path is the max delay from `running` into its first synchroniser flop
+(`running_meta`) at the slow corner, and the worst hold path runs from
+`enable_meta` to `run` at the fast corner (sign-off run of commit bbe65dd). The specification's rows ask for both slacks of at least 0, no
 routing violation and exactly five chained delay cells.
 
 `delay_cells` counts the `clkdlybuf4s50_1` cells of the longest chain that
@@ -117,7 +118,8 @@ report did not read Liberty for both corners. Its parsing is tested by
 | `clkdlybuf4s25_1` | 6 | port buffers |
 | `clkbuf_8` | 3 | clock tree |
 | `clkinv_1` | 1 | clock tree load balance |
-| `and2_1`, `nor2_1`, `conb_1` | 1 each | as synthesised |
+| `and2_1` | 6 | as synthesised, the clear and the READY count |
+| `nor2_1`, `conb_1` | 1 each | as synthesised |
 | `tapvpwrvgnd_1` | 16 | tap cells |
 
 The transistor benches still simulate `build/seq.spice`, which is written from

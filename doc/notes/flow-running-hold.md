@@ -9,7 +9,8 @@ CLK40 latency made the zero-delay path a hold miss.
 
 When `running` had only a max delay, the floorplan's `check_setup` reported
 one input port without an input delay (`running`) and one unconstrained
-endpoint (`running_pipe[0]`, pin D), although the max delay was timed.
+endpoint (the first synchroniser flop, then `running_pipe[0]`, pin D),
+although the max delay was timed.
 
 ## Cause
 
@@ -24,4 +25,4 @@ from an unclocked port as unconstrained even when a max delay covers it.
 port to a clock, a `set_max_delay 5.0 -ignore_clock_latency` from the port,
 and a `set_false_path -hold` from it. The next run had no hold buffer on
 `running`, `check_setup` printed no warning, and the worst setup slack
-(4.14 ns) is now the max-delay path into `running_pipe[0]` at the slow corner.
+(4.14 ns) is now the max-delay path into that flop at the slow corner.
