@@ -21,7 +21,7 @@ PLACES = {
     "seq_final.v": f"results/{STAGES}/6_final.v",
     "6_final.sdc": f"results/{STAGES}/6_final.sdc",
     "6_report.json": f"logs/{STAGES}/6_report.json",
-    "6_report.log": f"logs/{STAGES}/6_report.log",
+    "report_commands.txt": f"logs/{STAGES}/6_report.log",
     "5_2_route.json": f"logs/{STAGES}/5_2_route.json",
     "5_route_drc.rpt": f"reports/{STAGES}/5_route_drc.rpt",
 }
@@ -220,5 +220,5 @@ def test_derate_wrong(work):
 
 
 def test_corner_missing(work):
-    edit(work, "6_report.log", "read_liberty -corner fast", "read_liberty")
+    edit(work, "report_commands.txt", "read_liberty -corner fast", "read_liberty")
     fails(work, "fast corner")
