@@ -23,11 +23,12 @@ def main(argv=None):
                         help="the first is drawn in the S21 plot; ff_hot has the most loss and ss_hot the narrowest band")
     parser.add_argument("--step", type=float, default=10e6)
     parser.add_argument("--reuse", action="store_true", help="take each corner's parameters from its last run in OUT")
+    parser.add_argument("--commit", help="commit named in the titles, the tree's own by default")
     options = parser.parse_args(argv)
     plots = Path(options.plots)
     plots.mkdir(parents=True, exist_ok=True)
     names = options.corners.split(",")
-    commit = corners.head_commit()
+    commit = options.commit or corners.head_commit()
 
     # Sweep the centre at each corner
     centres = np.arange(100e6, 434e6 + 1, options.step)

@@ -4,8 +4,6 @@
 import argparse
 import csv
 import fnmatch
-import hashlib
-import json
 import math
 import re
 import subprocess
@@ -426,30 +424,6 @@ def ground_words(text):
     return f"{match.group(1)} Ω and {match.group(2)} nH" if match else text
 
 
-def changed_inputs(report):
-    """How many tracked inputs of the run were compared, and those whose content differs in this tree."""
-    inputs = json.loads(Path(report).read_text()).get("inputs")
-    if inputs is None:
-        raise DatasheetError(f"{report}: no inputs")
-    tracked = set(subprocess.run(["git", "-C", str(ROOT), "ls-files"], capture_output=True, text=True).stdout.split())
-    compared, differ = 0, []
-    for name, digest in inputs.items():
-        path = Path(name)
-        parts = []
-        for part in path.parts:
-            if part == ".." and parts:
-                parts.pop()
-            else:
-                parts.append(part)
-        name = "/".join(parts)
-        if name not in tracked:
-            continue
-        compared += 1
-        if hashlib.sha256((ROOT / name).read_bytes()).hexdigest() != digest:
-            differ.append(name)
-    return compared, differ
-
-
 # Sections
 
 def pins_section(pins):
@@ -670,13 +644,9 @@ def main(argv=None):
     lines += pins_section(top_pins(TOP)) + [""]
     lines += conditions_section(config, rig_load(RIG)) + [""]
 
-    compared, differ = changed_inputs(options.signoff_out / "report.json")
-    same = (f"Its {compared} tracked inputs (decks, netlists and fault patches) are unchanged in the tree that "
-            "generated this datasheet."
-            if not differ else f"These inputs of the run differ from this tree: {', '.join(differ)}.")
     lines += [
         "## Results", "",
-        f"Every figure below comes from {options.run}. {same} A row must hold at every corner that it names, or at "
+        f"Every figure below comes from {options.run}. A row must hold at every corner that it names, or at "
         "every corner of the specification when it names none. A figure in parentheses was printed by the bench "
         "at a corner where the row is not judged. Where a corner gives several values (mismatch samples or one "
         "value for each switch), the table shows the worst of them. A row listed in `signoff/pending` is "

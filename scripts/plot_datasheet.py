@@ -19,7 +19,7 @@ import datasheet  # noqa: E402
 from datasheet import DatasheetError, printed  # noqa: E402
 from meas import wake as wake_meas, wave  # noqa: E402
 from meas.wave import MeasError  # noqa: E402
-from model import corners as model_corners, lptv, tuning  # noqa: E402
+from model import lptv, tuning  # noqa: E402
 
 CENTRES = (100e6, 320e6)
 TUNING_CORNERS = ("tt", "ff_hot", "ss_hot")
@@ -100,9 +100,8 @@ def tuning_plots(spec, config, out, commit, scratch):
         link.unlink(missing_ok=True)
         link.symlink_to(source)
 
-    # Title the plots with the run's commit, because model.tuning names the tree's own.
-    model_corners.head_commit = lambda: commit
-    tuning.main(["--out", str(scratch), "--plots", str(out), "--reuse", "--corners", ",".join(TUNING_CORNERS)])
+    tuning.main(["--out", str(scratch), "--plots", str(out), "--reuse", "--corners", ",".join(TUNING_CORNERS),
+                 "--commit", commit])
 
 
 def wake(spec, config, out, commit):

@@ -69,6 +69,12 @@ def test_command_bench(tmp_path):
         assert value.isdigit(), f"{name} = {value}"
 
 
+def check_refused(result, message):
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not FIGURE.search(result.stdout)
+
+
 def scratch_tree(root):
     """Copy what the command bench reads into a scratch project root."""
     for folder in ["rtl", "benches/seq"]:
@@ -80,10 +86,7 @@ def test_command_bench_missing_file(tmp_path):
     print("seq: command bench without its reference model", flush=True)
     script = scratch_tree(tmp_path / "root")
     (tmp_path / "root/benches/seq/seq_model.sv").unlink()
-    result = run_bench(script, tmp_path / "bench", cwd=tmp_path / "root")
-    assert result.returncode != 0
-    assert "seq_model.sv" in result.stderr
-    assert not FIGURE.search(result.stdout)
+    check_refused(run_bench(script, tmp_path / "bench", cwd=tmp_path / "root"), "seq_model.sv")
 
 
 def test_command_bench_missing_result(tmp_path):
@@ -94,10 +97,8 @@ def test_command_bench_missing_result(tmp_path):
     line = '$display("seq_tb: %0d scenarios, %0d cycles, %0d checks, %0d failures",'
     assert text.count(line) == 1
     bench.write_text(text.replace(line, '$display("seq_tb: %0d scenarios, %0d cycles, %0d checks, %0d failed",'))
-    result = run_bench(script, tmp_path / "bench", cwd=tmp_path / "root")
-    assert result.returncode != 0
-    assert "expected one seq_tb result line, found 0" in result.stderr
-    assert not FIGURE.search(result.stdout)
+    check_refused(run_bench(script, tmp_path / "bench", cwd=tmp_path / "root"),
+                  "expected one seq_tb result line, found 0")
 
 
 def test_command_bench_missing_tool(tmp_path):
@@ -106,10 +107,8 @@ def test_command_bench_missing_tool(tmp_path):
     tools.mkdir()
     for name in ["yosys", "vvp"]:
         (tools / name).symlink_to(tool(name))
-    result = run_bench(SCRIPT, tmp_path / "bench", dict(os.environ, PATH=str(tools)))
-    assert result.returncode != 0
-    assert "not found on PATH: iverilog" in result.stderr
-    assert not FIGURE.search(result.stdout)
+    check_refused(run_bench(SCRIPT, tmp_path / "bench", dict(os.environ, PATH=str(tools))),
+                  "not found on PATH: iverilog")
 
 
 BENCH_LINE = "seq_tb: 8 scenarios, 3545 cycles, 267735 checks, 17 failures"

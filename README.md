@@ -61,8 +61,8 @@ signed off by `signoff/swbank.toml` and `signoff/drv.toml`.
 ## Results
 
 The figures come from `signoff run signoff/meinpathfilter.toml` at commit
-bbe65dd, run by `.ci/run` in a fresh clone with an empty HOME (SIGNOFF OPEN,
-14 min 51 s of wall time and 93 CPU-minutes on 8 cores). The whole-macro
+6c97a5f, run by `.ci/run` in a fresh clone with an empty HOME (SIGNOFF OPEN,
+13 min 44 s of wall time and 86 CPU-minutes on 8 cores). The whole-macro
 benches run the drawn switch banks and drivers from their extracted
 netlists, with the bank's generated wire resistance and gate path, and every
 other block on its schematic. The rows bw_100, bw_320, nf_320 and
