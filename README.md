@@ -128,7 +128,8 @@ the drawn cells' own rows, from `signoff run signoff/swbank.toml` and
 At tt the clock generator draws 1.03 mW and the eight drivers 4.82 mW with
 the switch-gate charge and the gate routes (clkgen bench at 1.28 GHz on the
 extracted bank and drivers, in the same run). The gate path of the drawn
-bank (54 Ω at tt, mostly poly) and its wiring slow the gates past their
+bank (54.3 to 54.9 Ω at tt, mostly poly, from the swbank_ron bench of the
+same CI on the generated wire netlist) and its wiring slow the gates past their
 limits, and the driver's high-threshold last stage spreads the gap over the
 corners (notes "Gate load of the drawn core", "Gate path of the switch bank"
 and "Retimed phase outputs of the clock generator"). These rows and the
