@@ -1,11 +1,12 @@
 # Design sweeps on transistors
 
-.PHONY: sweep offcentre crossings drv-pair groundpin filter-mc
+.PHONY: sweep offcentre crossings drv-pair groundpin powerup filter-mc
 
 SWEEP_OUT ?= build/sweep
 OFFCENTRE_OUT ?= build/offcentre
 CROSSINGS_OUT ?= build/crossings
 GROUNDPIN_OUT ?= build/groundpin
+POWERUP_OUT ?= build/powerup
 PIN ?=
 SWEEP_JOBS ?= 3
 JOBS ?= 3
@@ -26,6 +27,10 @@ offcentre: build
 # Run f100 and f320 at ss_hot with a resistance and inductance in VSS
 groundpin: build
 	$(PYTHON) scripts/groundpin.py --out $(GROUNDPIN_OUT) --table doc/groundpin.csv -j $(JOBS)
+
+# Run f320's loss at ff_hot with VDD ramped up and EN 1 us or 1 ms after it
+powerup: build
+	$(PYTHON) scripts/powerup.py --out $(POWERUP_OUT) --table doc/powerup.csv -j $(JOBS)
 
 # Run the weakest filter bench with 20 mismatch samples
 filter-mc: build
