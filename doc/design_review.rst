@@ -354,4 +354,9 @@ Review of the drawn core
        length from the model's settling time and stays under 22,000 points
        per corner. The 20 µs CLK4X pauses run at ff_hot alone.
      - the wall time of ``.ci/run`` and each bench's ``tran_points``
-
+   * - R31
+     - minor
+     - A first EN 1 µs after VDD rises finds VB near 0 V, so il_320 misses at
+       ff_hot.
+     - The datasheet asks for EN low during 1 ms after VDD is applied.
+     - ``make powerup`` (``doc/powerup.csv``)

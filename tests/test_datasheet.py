@@ -67,3 +67,24 @@ def test_bad_values_fail(tmp_path, run):
     print(f"{run}: exit {done.returncode}, {done.stderr.strip()}")
     assert done.returncode != 0 and "values.csv" in done.stderr
     assert not out.exists()
+
+
+POWERUP_CONFIG = {"path": "tests/cases/datasheet/powerup", "rows": [{"name": "il_320", "max": 4.0}]}
+
+
+def test_powerup_words():
+    # the wait and the early EN both appear, each with its command
+    start = datasheet.powerup("tests/cases/datasheet/powerup/good.csv", POWERUP_CONFIG)
+    words = datasheet.powerup_words(start)
+    print(words)
+    assert "keep EN low for at least 1 ms" in words and "can miss 4 dB at ff_hot" in words
+    assert "3.52 dB (`signoff sim wait`)" in words and "4.16 dB (`signoff sim early`)" in words
+    assert datasheet.seconds_words("2u") == "2 µs" and datasheet.seconds_words("0.8u") == "800 ns"
+
+
+@pytest.mark.parametrize("case", ["early_holds", "wait_misses", "failed"])
+def test_powerup_refuses(case):
+    # a table whose runs would make the datasheet's words false, or that holds a failed run
+    with pytest.raises(datasheet.DatasheetError) as error:
+        datasheet.powerup(f"tests/cases/datasheet/powerup/{case}.csv", POWERUP_CONFIG)
+    print(f"{case}: {error.value}")
