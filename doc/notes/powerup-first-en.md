@@ -21,7 +21,8 @@ at risk.
 The circuit is unchanged. The datasheet's pin table and operating
 conditions ask for EN low during at least 1 ms after VDD is applied. With
 EN at 1 ms, VB is 0.318 V when EN rises and the loss is 3.55 dB, against
-3.53 dB in the f320 bench of the same corner, which starts settled.
+3.53 dB from the f320 bench at ff_hot, which starts settled, in the
+sign-off run of commit fe0018b.
 
 ## Runs
 
